@@ -1,0 +1,67 @@
+tetrel loop: outer loop broken at sns, shunt loop broken at the m5 gate
+.include ../cells/tetrel_ldo.spice
+
+vsup vin 0 {vdd}
+vref vref 0 {vref}
+xldo vin vout sns vref 0 pg pg a gm5 sm5 tetrel_ldo_open
+cl vout 0 {cload}
+* electronic load: constant current above 1 V, resistive below, so the transient that finds the
+* operating point does not pull an unpowered output negative; its conductance at 1.2 V is zero
+bload vout 0 i = {iload} * min(1, max(v(vout), 0))
+
+* outer break: driven side vout, loaded side sns
+vouter sns vout dc 0 ac 0
+iouter 0 sns dc 0 ac 0
+
+* shunt break: driven side a, loaded side the m5 gate
+vshunt gm5 a dc 0 ac 0
+ishunt 0 gm5 dc 0 ac 0
+
+* m5 source: tied to vout for the operating point, then held at that voltage while a copy of its
+* current is drawn from vout, so its gate-source voltage is the only input of the break
+rtie vout sm5 1m
+rhold sm5 hold 1e12
+vhold hold 0 0
+fsource vout 0 vhold 0
+
+.control
+set num_threads=1
+
+* where newton, gmin and source stepping all fail, the operating point comes from a 0.6 ms
+* transient with the supply stepped on; op.txt is checked for the regulated state either way
+optran 1 1 1 1u 0.6m 0
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op = v(vout)
+alter vhold dc = $&vout_op
+alter rtie = 1e12
+alter rhold = 1m
+alter fsource gain = -1
+op
+wrdata op.txt v(vout)
+
+alter vouter ac = 1
+ac dec 20 1 1g
+let x = v(sns)
+let y = v(vout)
+wrdata outer_v.txt x y
+alter vouter ac = 0
+alter iouter ac = 1
+ac dec 20 1 1g
+let vinj = i(vouter)
+wrdata outer_i.txt vinj
+alter iouter ac = 0
+
+alter vshunt ac = 1
+ac dec 20 1 1g
+let x = v(gm5)
+let y = v(a)
+wrdata shunt_v.txt x y
+alter vshunt ac = 0
+alter ishunt ac = 1
+ac dec 20 1 1g
+let vinj = i(vshunt)
+wrdata shunt_i.txt vinj
+.endc
+.end

@@ -1,0 +1,20 @@
+tetrel start-up: 10 us input ramp from zero, 100 pF, no load
+.include ../cells/tetrel_ldo.spice
+
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vin_l 10m
+lsup vin_l vin 1n
+vref vref 0 {vref}
+xldo vin vout vout vref 0 tetrel_ldo
+cl vout 0 100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 0.1u 1m uic
+linearize
+wrdata startup.txt v(vout)
+.endc
+.end

@@ -1,0 +1,16 @@
+* tetrel_core
+.include tetrel_bias.spice
+.include tetrel_ea.spice
+.include tetrel_gbuf.spice
+.include tetrel_fvf.spice
+.include tetrel_comp.spice
+.include tetrel_div.spice
+
+.subckt tetrel_core VIN VOUT SNS VREF VSS PG_DRV A GM5 SM5
+xbias VIN VSS NBIAS PBIAS tetrel_bias
+xea VIN VSS VREF FB E NBIAS PBIAS tetrel_ea
+xgbuf VIN E VSET VSS NBIAS tetrel_gbuf
+xfvf VIN VOUT VSET A GM5 SM5 PG_DRV VSS NBIAS PBIAS VREF FB tetrel_fvf
+xcomp A PG_DRV VOUT VSS tetrel_comp
+xdiv SNS FB VSS tetrel_div
+.ends tetrel_core

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked
+concrete cases through it (headroom, range, stability and start-up at the worst corner,
+noise and supply rejection budgets, and the cost of the runs) and reported the faults below
+with their failing cases. A second reading of the plan added S1 to S5, and the first cut
+added R13 while its loop bench was built.
+
+Figures are from the schematic (tetrel_core and tetrel_pass with junction areas and wire
+loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure of this cut
+   * - R1
+     - No pass-gate operating point at ss, -40 C, 1.62 V, 10 mA with a source-follower drive
+     - high
+     - PG is the gate of a diode-connected replica unit referred to VIN, steered from A
+       through M5 and an NMOS mirror
+     - dc at ss_cold, 1.62 V, 10 mA: VOUT 1.2001 V with PG at 0.360 V
+   * - R2
+     - Pass device cannot be turned off at ff, 105 C, 1.98 V, no load
+     - high
+     - Replica drive and pfet_01v8 pass device; the first cut also needed a bleed at the
+       mirror input and a smaller floor (see the failures page)
+     - dc at ff_hot, 1.98 V, no load: VOUT 1.2004 V with PG at 1.734 V (VIN - 0.25 V)
+   * - R3
+     - Shunt loop unstable at 10 pF with 1 mA and 10 mA
+     - high
+     - Buffer moved out of the shunt loop. Both Cc placements were measured at the M5
+       break, tt, with ideal VSET: Cc 1.8 pF with Rz 14 kOhm from A to VOUT gave -97 deg
+       at 10 pF, 10 mA and 58 deg at 100 nF, 10 mA; Cc 1.8 pF from PG to VOUT gave
+       -108 deg and 78 deg. The cut uses both, scaled up: 200 pF with 10 kOhm from A and
+       20 pF from PG
+     - loop, pm_shunt at the twelve points: 43.1 deg at tt, 10 pF, 10 mA and 82.6 deg at
+       tt, 100 nF, 10 mA; worst 27.3 deg at ss_cold, 1 nF, 10 mA (listed as unmet)
+   * - R4
+     - PSRR at 1 kHz, outer margin and shunt margin share no value of the FVF gain
+     - high
+     - Replica drive keeps supply ripple off Vsg(Mp)
+     - psrr at 1.62 V, 10 mA: worst 37.9 dB at ss_cold (limit 36); loop at 1 uF, 0.1 mA,
+       ff_hot: pm_outer 53.0 deg
+   * - R5
+     - EA noise and offset set by its folding devices
+     - high
+     - Folding sinks and loads degenerated with res_high_po, loads of 400 um2 a side,
+       C_SET 250 pF; block bench NEF 1.63 to 1.79, offset sigma 0.80 mV over 30 seeds
+     - noise, worst 34.2 uVrms at ff_hot, 100 nF (EA share printed as vn_ea_uvrms);
+       output_error_mismatch, worst 0.32 % over 30 seeds at tt
+   * - R6
+     - Divider noise over its share
+     - medium
+     - Divider at 10 uA (four 30 kOhm units)
+     - noise, vn_divider_uvrms 3.8 uVrms at tt, 1 uF
+   * - R7
+     - Start-up is linear settling of the outer loop, close to 300 us
+     - medium
+     - Not fixed in this cut: the EA slews C_SET at about 6 V/ms, so E takes over 100 us to
+       reach its working point
+     - startup, worst 298 us at ss_cold, -40 C (limit 300)
+   * - R8
+     - VSET below the EA output floor at ss, -40 C
+     - medium
+     - Mc is pfet_01v8_lvt 120/1 in its own well on VOUT; the native buffer keeps E in range
+     - dc at ss_cold: VSET 0.472 V (under the 0.5 V budget) with E at 0.657 V, inside the
+       EA range of 0.40 V to VIN - 0.32 V
+   * - R9
+     - The locked configuration by itself runs no DRC, LVS or extraction
+     - high
+     - Layout is the next stage of work; each drawn leaf gets its layout key and an analog
+       configuration
+     - listed as pending (layout)
+   * - R10
+     - The PG probe needs both injections
+     - medium
+     - Both probes inject a voltage and a current and combine the two ratios
+     - tests/test_middlebrook.py: a network with equal driver and load impedances, where a
+       voltage injection alone reads 101 against a true 50
+   * - R11
+     - A corner crossing was listed as not run in CI although it is
+     - low
+     - The crossings that CI does not run are ss at 105 C, ff at -40 C and tt transistors
+       with high and with low passives
+     - listed as pending (crossings)
+   * - R12
+     - The replica drive never starts
+     - high
+     - A floor of about 0.12 uA in M8's place, and a start-up sink on PG driven by a
+       comparator of FB against VREF (S1)
+     - startup at -40 C and 105 C: settles in 190 us to 298 us
+   * - R13
+     - The shunt return ratio at PG reads -170 at DC (tt, 10 mA, 10 pF)
+     - high
+     - M5 draws its current from VOUT, so breaks at PG or at the M5 gate alone leave a
+       positive loop closed. The shunt loop is broken at the gate-source port of M5
+     - loop: the return ratio at DC reads 34 to 127, and the twelve points at tt match a
+       run with an inductor-capacitor break to within 0.1 deg
+   * - S1
+     - The regulator never starts into a load, because the start-up current is capped
+       below about 40 uA
+     - high
+     - Start-up sink on PG, on while FB is more than about 80 mV below VREF (an 8:1 pair),
+       off in regulation
+     - not yet a row: a start-up run with a 10 mA resistive load is pending
+   * - S2
+     - Shunt-loop stability is not judged between 1 nF and 100 nF
+     - high
+     - not built yet
+     - listed as pending
+   * - S3
+     - The start-up bench passes a regulator that never starts
+     - high
+     - The start-up post script refuses a final value more than 3 % from 1.2 V, and the run
+       lasts 1 ms from zero volts
+     - startup: final value 1.2001 V to 1.2002 V at tt
+   * - S4
+     - The assembled top-level layout gets no DRC, LVS or extraction
+     - high
+     - not built yet (no layout)
+     - listed as pending (layout)
+   * - S5
+     - Power-up with 1 uF drives the output to about 1.7 V for over 10 ms
+     - medium
+     - not built yet
+     - listed as pending

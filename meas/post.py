@@ -1,0 +1,129 @@
+import sys
+
+import numpy as np
+
+from . import signals
+from .middlebrook import phase_margin, return_ratio
+from .runcheck import checked_run_folder
+from .spicedata import MeasurementError, column, print_figure, read_wrdata
+
+NOMINAL_OUTPUT = 1.2
+BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
+          "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass."}
+
+
+def load(folder, name):
+    path = folder / name
+    return read_wrdata(path), path
+
+
+def dc(folder):
+    data, path = load(folder, "dc.txt")
+    time = column(data, "time", path)
+    end = time[-1]
+    values = {}
+    for figure, name in (("vout_v", "v(vout)"), ("pg_v", "v(xldo.pg)"),
+                         ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)")):
+        values[figure] = signals.steady_value(time, column(data, name, path), end - 50e-6, end, flat=2e-3)
+    print_figure("vout_v", values["vout_v"])
+    print_figure("error_pct", 100 * abs(values["vout_v"] - NOMINAL_OUTPUT) / NOMINAL_OUTPUT)
+    for figure in ("pg_v", "vset_v", "e_v"):
+        print_figure(figure, values[figure])
+
+
+def check_operating_point(folder):
+    operating, path = load(folder, "op.txt")
+    vout = float(column(operating, "v(vout)", path)[0])
+    if abs(vout - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
+        raise MeasurementError(f"the operating point has vout = {vout:.4g} V, not the regulated state")
+
+
+def loop(folder):
+    check_operating_point(folder)
+    margins = {}
+    for loop_name in ("outer", "shunt"):
+        voltage, vpath = load(folder, f"{loop_name}_v.txt")
+        current, ipath = load(folder, f"{loop_name}_i.txt")
+        frequency = column(voltage, "frequency", vpath)
+        if not np.allclose(frequency, column(current, "frequency", ipath)):
+            raise MeasurementError(f"{loop_name}: the two injections use different frequencies")
+        ratio = return_ratio(column(voltage, "x", vpath), column(voltage, "y", vpath),
+                             column(current, "vinj", ipath))
+        margins[loop_name] = phase_margin(frequency, ratio)
+    for loop_name, (margin, crossover) in margins.items():
+        print_figure(f"pm_{loop_name}_deg", margin)
+        print_figure(f"fc_{loop_name}_hz", crossover)
+
+
+def noise(folder):
+    check_operating_point(folder)
+    data, path = load(folder, "noise.txt")
+    frequency = column(data, "frequency", path)
+    total = signals.integrated_rms(frequency, column(data, "onoise_spectrum", path), 10, 100e3)
+    print_figure("vn_uvrms", total * 1e6)
+    names = [name for name in data if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"]
+    devices = [name for name in names if any(other.startswith((name + "_", name + ".")) for other in names)]
+    for block, marker in BLOCKS.items():
+        members = [name for name in devices if marker in name]
+        power = sum(signals.integrated_rms(frequency, data[name], 10, 100e3) ** 2 for name in members)
+        print_figure(f"vn_{block}_uvrms", np.sqrt(power) * 1e6)
+
+
+def psrr(folder):
+    check_operating_point(folder)
+    data, path = load(folder, "psrr.txt")
+    frequency = column(data, "frequency", path)
+    ratio = column(data, "v(vout)", path) / column(data, "v(vin)", path)
+    for figure, at in (("psrr_1k_db", 1e3), ("psrr_100k_db", 100e3)):
+        print_figure(figure, -20 * np.log10(signals.magnitude_at(frequency, ratio, at)))
+
+
+def load_step(folder):
+    data, path = load(folder, "load_step.txt")
+    time = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    step = float((folder / "step_start.txt").read_text()) if (folder / "step_start.txt").is_file() else None
+    if step is None:
+        raise MeasurementError("step_start.txt is missing")
+    print_figure("undershoot_mv", 1e3 * signals.undershoot(time, vout, step, 20e-6))
+
+
+def quiescent(folder):
+    data, path = load(folder, "quiescent.txt")
+    time = column(data, "time", path)
+    current = -column(data, "i(vsup)", path)
+    end = time[-1]
+    print_figure("iq_ua", 1e6 * signals.steady_value(time, current, end - 50e-6, end, flat=1e-6))
+
+
+def startup(folder):
+    data, path = load(folder, "startup.txt")
+    time = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    end = time[-1]
+    final = signals.steady_value(time, vout, end - 50e-6, end, flat=2e-3)
+    if abs(final - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
+        raise MeasurementError(f"the output rests at {final:.4g} V, more than 3 % from {NOMINAL_OUTPUT} V: it did not start")
+    print_figure("final_v", final)
+    print_figure("settle_us", 1e6 * signals.settle_time(time, vout, 10e-6, final, 0.01))
+
+
+BENCHES = {"dc": dc, "loop": loop, "noise": noise, "psrr": psrr,
+           "load_step": load_step, "quiescent": quiescent, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](checked_run_folder())
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(args, env):
+    return subprocess.run([sys.executable, "-m", "meas.post", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_missing_run_folder_fails():
+    result = run(["dc"], {"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_run_without_data_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(".include parameters_fet_tt.spice\n")
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (tmp_path / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
+                                          ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
+    result = run(["startup"], env)
+    assert result.returncode == 1
+    assert "startup.txt" in result.stderr
+
+
+def test_wrong_corner_and_ideal_element_fail(tmp_path):
+    (tmp_path / "run.sp").write_text(".include parameters_fet_ff.spice\n")
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n")
+    (tmp_path / "cells.spice").write_text(".subckt tetrel_core a\nE1 a 0 a 0 1\n.ends\n.subckt tetrel_pass a\n.ends\n")
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
+    result = run(["dc"], env)
+    assert result.returncode == 1 and "tt models" in result.stderr
+    env.update(SIGNOFF_PROCESS="ff", SIGNOFF_TEMP="105")
+    result = run(["dc"], env)
+    assert result.returncode == 1 and "not a kit device" in result.stderr
+
+
+def test_unknown_bench_is_a_usage_error():
+    assert run(["nokit"], {"PATH": "/usr/bin:/bin"}).returncode == 2
