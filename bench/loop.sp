@@ -13,9 +13,10 @@ bload vout 0 i = {iload} * min(1, max(v(vout), 0))
 vouter sns vout dc 0 ac 0
 iouter 0 sns dc 0 ac 0
 
-* shunt break: driven side a, loaded side the m5 gate
+* shunt break at the gate-source port of m5: the gate is driven from a through the injection,
+* and the voltage that the loop returns to that port is v(a) - v(vout); the gate draws only its
+* capacitive current, so the voltage injection alone is used there
 vshunt gm5 a dc 0 ac 0
-ishunt 0 gm5 dc 0 ac 0
 
 * m5 source: tied to vout for the operating point, then held at that voltage while a copy of its
 * current is drawn from vout, so its gate-source voltage is the only input of the break
@@ -56,12 +57,7 @@ alter iouter ac = 0
 alter vshunt ac = 1
 ac dec 20 1 1g
 let x = v(gm5)
-let y = v(a)
+let y = v(a) - v(vout)
 wrdata shunt_v.txt x y
-alter vshunt ac = 0
-alter ishunt ac = 1
-ac dec 20 1 1g
-let vinj = i(vshunt)
-wrdata shunt_i.txt vinj
 .endc
 .end

@@ -10,7 +10,7 @@
 xbias VIN VSS NBIAS PBIAS tetrel_bias
 xea VIN VSS VREF FB E NBIAS PBIAS tetrel_ea
 xgbuf VIN E VSET VSS NBIAS tetrel_gbuf
-xfvf VIN VOUT VSET A GM5 SM5 PG_DRV VSS NBIAS PBIAS VREF FB tetrel_fvf
+xfvf VIN VOUT VSET A GM5 SM5 PG_DRV VSS NBIAS PBIAS VREF FB E tetrel_fvf
 xcomp A PG_DRV VOUT VSS tetrel_comp
 xdiv SNS FB VSS tetrel_div
 .ends tetrel_core

@@ -1,8 +1,9 @@
 * tetrel_pass
 .subckt tetrel_pass VIN VOUT PG
 
-* replica unit, diode connected
-XMr PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, sets pg = vin - vsg at i/50
+* replica units, diode connected
+XMr1 PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units, sets pg = vin - vsg at i/25 and doubles gm at pg for light loads
+XMr2 PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pass array, 50 units of 10/0.15
 * 500 um carries 10 mA at 0.42 V drop with pg at 0.3 V or more at ss, -40 C

@@ -24,53 +24,55 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
      - high
      - PG is the gate of a diode-connected replica unit referred to VIN, steered from A
        through M5 and an NMOS mirror
-     - dc at ss_cold, 1.62 V, 10 mA: VOUT 1.2001 V with PG at 0.360 V
+     - dc at ss_cold, 1.62 V, 10 mA: VOUT 1.2001 V with PG at 0.356 V
    * - R2
      - Pass device cannot be turned off at ff, 105 C, 1.98 V, no load
      - high
      - Replica drive and pfet_01v8 pass device; the first cut also needed a bleed at the
        mirror input and a smaller floor (see the failures page)
-     - dc at ff_hot, 1.98 V, no load: VOUT 1.2004 V with PG at 1.734 V (VIN - 0.25 V)
+     - dc at ff_hot, 1.98 V, no load: VOUT 1.2004 V with PG at 1.682 V (VIN - 0.30 V)
    * - R3
      - Shunt loop unstable at 10 pF with 1 mA and 10 mA
      - high
      - Buffer moved out of the shunt loop. Both Cc placements were measured at the M5
        break, tt, with ideal VSET: Cc 1.8 pF with Rz 14 kOhm from A to VOUT gave -97 deg
        at 10 pF, 10 mA and 58 deg at 100 nF, 10 mA; Cc 1.8 pF from PG to VOUT gave
-       -108 deg and 78 deg. The cut uses both, scaled up: 200 pF with 10 kOhm from A and
-       20 pF from PG
-     - loop, pm_shunt at the twelve points: 43.1 deg at tt, 10 pF, 10 mA and 82.6 deg at
-       tt, 100 nF, 10 mA; worst 27.3 deg at ss_cold, 1 nF, 10 mA (listed as unmet)
+       -108 deg and 78 deg (read with the first bench, see R13). The cut uses both: a
+       three-step ladder from A (1.5 kOhm with 40 pF, 12 kOhm with 80 pF, 60 kOhm with
+       140 pF) and 5 pF from PG, with a 25 uA preload
+     - loop, pm_shunt: 70.0 deg at tt, 10 pF, 10 mA and 51.7 deg at tt, 100 nF, 10 mA;
+       worst 26.7 deg at ff_hot, 1 uF, 0.1 mA (listed as unmet)
    * - R4
      - PSRR at 1 kHz, outer margin and shunt margin share no value of the FVF gain
      - high
      - Replica drive keeps supply ripple off Vsg(Mp)
-     - psrr at 1.62 V, 10 mA: worst 37.9 dB at ss_cold (limit 36); loop at 1 uF, 0.1 mA,
-       ff_hot: pm_outer 53.0 deg
+     - psrr at 1.62 V, 10 mA: 37.1 dB at ss_cold, 1 uF (limit 36), and no trusted figure at
+       ss_cold, 10 pF (listed); loop at 1 uF, 0.1 mA, ff_hot: pm_outer 53.9 deg
    * - R5
      - EA noise and offset set by its folding devices
      - high
      - Folding sinks and loads degenerated with res_high_po, loads of 400 um2 a side,
        C_SET 250 pF; block bench NEF 1.63 to 1.79, offset sigma 0.80 mV over 30 seeds
-     - noise, worst 34.2 uVrms at ff_hot, 100 nF (EA share printed as vn_ea_uvrms);
-       output_error_mismatch, worst 0.32 % over 30 seeds at tt
+     - noise, worst 27.3 uVrms at ff_hot, 1 nF, of which the EA gives 14.1 uVrms;
+       output_error_mismatch, worst 0.63 % over 30 seeds at tt
    * - R6
      - Divider noise over its share
      - medium
      - Divider at 10 uA (four 30 kOhm units)
-     - noise, vn_divider_uvrms 3.8 uVrms at tt, 1 uF
+     - noise, vn_divider_uvrms 3.6 uVrms at tt, 1 uF and 4.2 uVrms at ff_hot, 1 nF
    * - R7
      - Start-up is linear settling of the outer loop, close to 300 us
      - medium
-     - Not fixed in this cut: the EA slews C_SET at about 6 V/ms, so E takes over 100 us to
-       reach its working point
-     - startup, worst 298 us at ss_cold, -40 C (limit 300)
+     - Partly: while the start-up sink is on, 10 uA charges E up to the value that holds the
+       present VOUT; the last part is still linear settling of the outer loop (2.6 kHz at
+       ss_cold)
+     - startup, worst 272 us at ss_cold, 105 C (limit 300)
    * - R8
      - VSET below the EA output floor at ss, -40 C
      - medium
      - Mc is pfet_01v8_lvt 120/1 in its own well on VOUT; the native buffer keeps E in range
-     - dc at ss_cold: VSET 0.472 V (under the 0.5 V budget) with E at 0.657 V, inside the
-       EA range of 0.40 V to VIN - 0.32 V
+     - dc at ss_cold, 1.62 V, 10 mA: VSET 0.478 V (under the 0.5 V budget) with E at
+       0.665 V, inside the EA range of 0.40 V to VIN - 0.32 V
    * - R9
      - The locked configuration by itself runs no DRC, LVS or extraction
      - high
@@ -80,7 +82,9 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
    * - R10
      - The PG probe needs both injections
      - medium
-     - Both probes inject a voltage and a current and combine the two ratios
+     - The outer probe at SNS injects a voltage and a current and combines the two ratios.
+       The shunt break moved from PG to the M5 gate (R13), whose load is a gate, and whose
+       return is a difference of two nodes, so the voltage injection alone is used there
      - tests/test_middlebrook.py: a network with equal driver and load impedances, where a
        voltage injection alone reads 101 against a true 50
    * - R11
@@ -94,32 +98,37 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
      - high
      - A floor of about 0.12 uA in M8's place, and a start-up sink on PG driven by a
        comparator of FB against VREF (S1)
-     - startup at -40 C and 105 C: settles in 190 us to 298 us
+     - startup at -40 C and 105 C: settles in 169 us to 272 us
    * - R13
      - The shunt return ratio at PG reads -170 at DC (tt, 10 mA, 10 pF)
      - high
      - M5 draws its current from VOUT, so breaks at PG or at the M5 gate alone leave a
        positive loop closed. The shunt loop is broken at the gate-source port of M5
-     - loop: the return ratio at DC reads 34 to 127, and the twelve points at tt match a
-       run with an inductor-capacitor break to within 0.1 deg
+     - loop: the return ratio is negative feedback at DC at every point that has a
+       regulated operating point. The first bench read v(A) instead of v(A) - v(VOUT) as
+       the return, which overstated the margin where the gain from VOUT to A is near 1
+       (failures page); it was corrected
    * - S1
      - The regulator never starts into a load, because the start-up current is capped
        below about 40 uA
      - high
-     - Start-up sink on PG, on while FB is more than about 80 mV below VREF (an 8:1 pair),
-       off in regulation
-     - not yet a row: a start-up run with a 10 mA resistive load is pending
+     - Start-up sink on PG, on while FB is more than about 45 mV below VREF (a 4:1 pair),
+       off in regulation, with the capped E boost of S5
+     - startup_loaded (own row): 46 us to 133 us; short_recovery (own row) after a 50 us
+       short with the 120 Ohm load: 111 us to 158 us
    * - S2
      - Shunt-loop stability is not judged between 1 nF and 100 nF
      - high
-     - not built yet
-     - listed as pending
+     - The ladder was tuned over 30 pF, 100 pF, 300 pF, 3 nF, 10 nF and 30 nF as well
+     - pm_shunt_between and pm_outer_between (own rows): worst 42.1 deg at tt, 300 pF,
+       0.1 mA (listed as unmet)
    * - S3
      - The start-up bench passes a regulator that never starts
      - high
      - The start-up post script refuses a final value more than 3 % from 1.2 V, and the run
        lasts 1 ms from zero volts
-     - startup: final value 1.2001 V to 1.2002 V at tt
+     - tests/test_post.py: an output that rests at 0.3 V fails; startup: final value
+       1.2001 V to 1.2004 V at every corner
    * - S4
      - The assembled top-level layout gets no DRC, LVS or extraction
      - high
@@ -128,5 +137,7 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
    * - S5
      - Power-up with 1 uF drives the output to about 1.7 V for over 10 ms
      - medium
-     - not built yet
-     - listed as pending
+     - The E boost is capped at the E that holds the present VOUT, so E cannot wind up
+       while a 1 uF output charges
+     - startup_peak_1u (own row), 1 uF, no load, 1.98 V: 1.225 V at worst (limit 1.26 V).
+       With 100 pF the start-up peak reaches 1.61 V (startup_peak, listed as unmet)

@@ -41,15 +41,17 @@ def check_operating_point(folder):
 def loop(folder):
     check_operating_point(folder)
     margins = {}
-    for loop_name in ("outer", "shunt"):
-        voltage, vpath = load(folder, f"{loop_name}_v.txt")
-        current, ipath = load(folder, f"{loop_name}_i.txt")
-        frequency = column(voltage, "frequency", vpath)
-        if not np.allclose(frequency, column(current, "frequency", ipath)):
-            raise MeasurementError(f"{loop_name}: the two injections use different frequencies")
-        ratio = return_ratio(column(voltage, "x", vpath), column(voltage, "y", vpath),
-                             column(current, "vinj", ipath))
-        margins[loop_name] = phase_margin(frequency, ratio)
+    voltage, vpath = load(folder, "outer_v.txt")
+    current, ipath = load(folder, "outer_i.txt")
+    frequency = column(voltage, "frequency", vpath)
+    if not np.allclose(frequency, column(current, "frequency", ipath)):
+        raise MeasurementError("outer: the two injections use different frequencies")
+    ratio = return_ratio(column(voltage, "x", vpath), column(voltage, "y", vpath),
+                         column(current, "vinj", ipath))
+    margins["outer"] = phase_margin(frequency, ratio)
+    voltage, vpath = load(folder, "shunt_v.txt")
+    ratio = -column(voltage, "y", vpath) / column(voltage, "x", vpath)
+    margins["shunt"] = phase_margin(column(voltage, "frequency", vpath), ratio)
     for loop_name, (margin, crossover) in margins.items():
         print_figure(f"pm_{loop_name}_deg", margin)
         print_figure(f"fc_{loop_name}_hz", crossover)
@@ -96,20 +98,45 @@ def quiescent(folder):
     print_figure("iq_ua", 1e6 * signals.steady_value(time, current, end - 50e-6, end, flat=1e-6))
 
 
+def started_value(time, vout, start, stop):
+    """Steady output over the 50 us before stop, refused unless it lies within 3 % of 1.2 V."""
+    final = signals.steady_value(time, vout, stop - 50e-6, stop, flat=2e-3)
+    if abs(final - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
+        raise MeasurementError(f"the output rests at {final:.4g} V, more than 3 % from {NOMINAL_OUTPUT} V: it did not start")
+    _, part = signals.window(time, vout, start, stop)
+    return final, float(part.max())
+
+
 def startup(folder):
     data, path = load(folder, "startup.txt")
     time = column(data, "time", path)
     vout = column(data, "v(vout)", path)
-    end = time[-1]
-    final = signals.steady_value(time, vout, end - 50e-6, end, flat=2e-3)
-    if abs(final - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
-        raise MeasurementError(f"the output rests at {final:.4g} V, more than 3 % from {NOMINAL_OUTPUT} V: it did not start")
+    final, peak = started_value(time, vout, 0.0, time[-1])
     print_figure("final_v", final)
+    print_figure("peak_v", peak)
     print_figure("settle_us", 1e6 * signals.settle_time(time, vout, 10e-6, final, 0.01))
 
 
+def startup_load(folder):
+    data, path = load(folder, "startup_load.txt")
+    time = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    short_start, short_end = 600e-6, 651e-6
+    keep = time <= short_start
+    final, peak = started_value(time[keep], vout[keep], 0.0, short_start)
+    print_figure("final_v", final)
+    print_figure("peak_v", peak)
+    print_figure("settle_us", 1e6 * signals.settle_time(time[keep], vout[keep], 10e-6, final, 0.01))
+    later = time >= short_start
+    final, peak = started_value(time[later], vout[later], short_end, time[-1])
+    print_figure("recovered_v", final)
+    print_figure("recover_peak_v", peak)
+    print_figure("recover_us", 1e6 * signals.settle_time(time[later], vout[later], short_end, final, 0.01))
+
+
 BENCHES = {"dc": dc, "loop": loop, "noise": noise, "psrr": psrr,
-           "load_step": load_step, "quiescent": quiescent, "startup": startup}
+           "load_step": load_step, "quiescent": quiescent, "startup": startup,
+           "startup_load": startup_load}
 
 
 def main(argv=None):

@@ -2,6 +2,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -42,3 +45,30 @@ def test_wrong_corner_and_ideal_element_fail(tmp_path):
 
 def test_unknown_bench_is_a_usage_error():
     assert run(["nokit"], {"PATH": "/usr/bin:/bin"}).returncode == 2
+
+
+def write_run(folder, name, time, vout):
+    (folder / "run.sp").write_text(".include parameters_fet_tt.spice\n")
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (folder / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
+                                        ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
+    lines = [" time            v(vout)        "] + [f" {t:.9e}  {v:.9e}" for t, v in zip(time, vout)]
+    (folder / name).write_text("\n".join(lines) + "\n")
+    return {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
+
+
+def test_startup_that_rests_low_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 2001)
+    vout = 0.3 * (1 - np.exp(-time / 20e-6))
+    result = run(["startup"], write_run(tmp_path, "startup.txt", time, vout))
+    assert result.returncode == 1 and "did not start" in result.stderr
+
+
+def test_startup_settle_and_peak(tmp_path):
+    time = np.linspace(0, 1e-3, 20001)
+    vout = 1.2 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 40e-6))
+    result = run(["startup"], write_run(tmp_path, "startup.txt", time, vout))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(40 * np.log(100), rel=2e-3)
+    assert float(figures["peak_v"]) == pytest.approx(1.2, abs=1e-6)

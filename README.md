@@ -9,15 +9,15 @@ holds the DC value against a 0.6 V reference. The circuits are hand-written SPIC
 transistor level on the kit's devices.
 
 ```
- VREF --(+) EA --- E --+-- C_SET             VIN --+---------------+
- FB ----(-)            +-- native follower --- VSET |               |
-  |                                   |          replica         Mp, 50 units
- divider (1/2) <-- SNS           Mc: S=VOUT G=VSET D=A   |          |
-                                 I_B: A to VSS           PG --------+ gate
-                                 M5: S=VOUT G=A -> M7 => M8 sinks from PG
-                                 Cc + Rz: A to VOUT, Cc: PG to VOUT  |
-                                 start-up sink on PG (FB against VREF)
- bias: beta multiplier with start-up, filtered NBIAS and PBIAS       VOUT -- load
+ VREF --(+) EA --- E --+-- C_SET                   VIN ---+-----------------+
+ FB ----(-)            +-- native follower -- VSET        |                 |
+  |                                                replica, 2 units     Mp, 50 units
+ divider (1/2) <-- SNS                                    |                 |
+                     Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
+                     M5: S=VOUT G=A -> M7 => M8 sinks from PG               |
+                     RC ladder: A to VOUT, Cc: PG to VOUT                   VOUT -- load
+                     start-up sink on PG (FB against VREF), 25 uA preload on VOUT
+ bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
 
 ## Ports
@@ -48,24 +48,31 @@ transistor level on the kit's devices.
 
 From `signoff run signoff/tetrel.toml` on 2026-12-21, on the schematic (no layout is drawn
 yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C,
-low R and C). Rows not met stand in `signoff/pending` with their reason.
+low R and C). Rows not met stand in `signoff/pending` with their reason. The last six rows
+are the project's own, added after a second review of the plan.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, output at tt, no load and 10 mA | 1.164 V to 1.236 V | 1.2002 V | tt, no load | met |
-| function, output at 1.62 V and 1.98 V | 1.164 V to 1.236 V | 1.2003 V | ff_hot, no load, 1.98 V | met |
-| noise, 10 Hz to 100 kHz at 1 mA | 40 uVrms or less | 34.2 uVrms | ff_hot, 100 nF | met |
-| pm_outer | 45 deg or more | 53.0 deg | ff_hot, 1 uF, 0.1 mA | met |
-| pm_shunt | 45 deg or more | 27.3 deg | ss_cold, 1 nF, 10 mA | not met |
-| undershoot, 0.5 mA to 5 mA in 1 us, 100 pF | 50 mV or less | 68.2 mV | ff_hot | not met |
-| psrr_1k at 10 mA, 1.62 V | 36 dB or more | 37.9 dB | ss_cold, 1 uF | met |
-| output_error | 3 % or less | 0.027 % | ff_hot, no load | met |
-| output_error_mismatch, 30 seeds | 3 % or less | 0.33 % | tt, no load | met |
-| quiescent, no load | 150 uA or less | 71.9 uA | tt | met |
-| startup, 10 us ramp, 100 pF | 300 us or less | 296 us | ss_cold, -40 C | met |
+| function, output at 1.62 V and 1.98 V | 1.164 V to 1.236 V | 1.2004 V | ff_hot, no load, 1.98 V | met |
+| noise, 10 Hz to 100 kHz at 1 mA | 40 uVrms or less | 27.3 uVrms | ff_hot, 1 nF | met |
+| pm_outer | 45 deg or more | 53.9 deg | ff_hot, 1 uF, 0.1 mA | no figure at ss_cold, 10 pF, 10 mA |
+| pm_shunt | 45 deg or more | 26.7 deg | ff_hot, 1 uF, 0.1 mA | not met |
+| undershoot, 0.5 mA to 5 mA in 1 us, 100 pF | 50 mV or less | 70.8 mV | ff_hot | not met |
+| psrr_1k at 10 mA, 1.62 V | 36 dB or more | 37.1 dB | ss_cold, 1 uF | no trusted figure at ss_cold, 10 pF |
+| output_error | 3 % or less | 0.030 % | ff_hot, no load | met |
+| output_error_mismatch, 30 seeds | 3 % or less | 0.63 % | tt, no load | met |
+| quiescent, no load | 150 uA or less | 117 uA | tt | met |
+| startup, 10 us ramp, 100 pF | 300 us or less | 272 us | ss_cold, 105 C | met |
 | model_undershoot | 20 % or less | not measured | | model not built |
-| noise_stretch | 20 uVrms or less | 34.2 uVrms | ff_hot, 100 nF | stretch, not met |
-| psrr_100k | 30 dB or more | 18.7 dB | ff_hot, 100 nF | stretch, not met |
+| noise_stretch | 20 uVrms or less | 27.3 uVrms | ff_hot, 1 nF | stretch, not met |
+| psrr_100k | 30 dB or more | 15.9 dB | ss_cold, 10 pF | stretch, not met |
+| startup_loaded, 120 Ohm | 300 us or less | 133 us | ss_cold, -40 C | met |
+| short_recovery, 120 Ohm | 300 us or less | 158 us | ss_cold, -40 C | met |
+| startup_peak_1u, no load, 1.98 V | 1.26 V or less | 1.225 V | ff_hot | met |
+| startup_peak, 100 pF, no load | 1.26 V or less | 1.61 V | tt, -40 C | not met |
+| pm_shunt_between, 30 pF to 30 nF | 45 deg or more | 42.1 deg | tt, 300 pF, 0.1 mA | not met |
+| pm_outer_between, 30 pF to 30 nF | 45 deg or more | met where measured | | no figure at ss_cold, 30 pF and 100 pF, 10 mA |
 
 ## Running
 
