@@ -155,8 +155,11 @@ fallback, which steps the supply on with the full load, ends at 1.04 V near the 
 comparator's threshold, or takes many minutes. A transient with a 10 us ramp and the load
 applied after start-up settles at 1.198 V there without ringing.
 
-Cause: not found yet. A 1.5 ms fallback and a load that stays resistive up to 1.15 V did not
-help.
+Cause: not found yet. A transient from zero with a 1 ns supply step, 10 pF and the 10 mA load
+on from the start settles at 1.199 V in 300 us, so the circuit starts there; only the
+operating-point search fails. A 1.5 ms fallback and a load that stays resistive up to 1.15 V
+did not help. A 1 TOhm shunt on every node (.option rshunt) lets gmin stepping converge in
+ngspice's default mode, but not under the HSPICE compatibility mode that the sign-off runs use.
 
 Fix: none yet. The op check in the post script refuses these points, and their rows are
 listed as unmet.
