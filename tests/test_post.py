@@ -20,13 +20,16 @@ def test_missing_run_folder_fails():
     assert "=" not in result.stdout
 
 
+def write_run_folder(folder):
+    (folder / "run.sp").write_text(".include parameters_fet_tt.spice\n")
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (folder / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
+                                        ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
+    return {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
+
+
 def test_run_without_data_fails(tmp_path):
-    (tmp_path / "run.sp").write_text(".include parameters_fet_tt.spice\n")
-    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
-    (tmp_path / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
-                                          ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
-    result = run(["startup"], env)
+    result = run(["startup"], write_run_folder(tmp_path))
     assert result.returncode == 1
     assert "startup.txt" in result.stderr
 
@@ -48,13 +51,10 @@ def test_unknown_bench_is_a_usage_error():
 
 
 def write_run(folder, name, time, vout):
-    (folder / "run.sp").write_text(".include parameters_fet_tt.spice\n")
-    (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
-    (folder / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
-                                        ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
+    env = write_run_folder(folder)
     lines = [" time            v(vout)        "] + [f" {t:.9e}  {v:.9e}" for t, v in zip(time, vout)]
     (folder / name).write_text("\n".join(lines) + "\n")
-    return {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
+    return env
 
 
 def test_startup_that_rests_low_fails(tmp_path):
