@@ -29,7 +29,7 @@ XSb ST_D VREF ST_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd
 XSl ST_D ST_D VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XSm ST ST_D VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMss PG ST SS_DEG VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pulls the pass gate low
-XRss SS_DEG VSS VSS sky130_fd_pr__res_high_po w=2 l=2 $ 300 Ohm: pulls pg to 0.3 V at ss, -40 C, limits the sink at ff, 105 C
+XRss SS_DEG VSS VSS sky130_fd_pr__res_high_po w=2 l=2 $ 0.53 kOhm with its heads: limits the sink at ff, 105 C
 
 * e boost while the sink is on, limited to the e that would hold vout where it is now
 * emax = vout - vsg(mc) + vgs(native), from replicas at the current densities of mc and the buffer,

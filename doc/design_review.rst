@@ -38,7 +38,7 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
        break, tt, with ideal VSET: Cc 1.8 pF with Rz 14 kOhm from A to VOUT gave -97 deg
        at 10 pF, 10 mA and 58 deg at 100 nF, 10 mA; Cc 1.8 pF from PG to VOUT gave
        -108 deg and 78 deg (read with the first bench, see R13). The cut uses both: a
-       three-step ladder from A (1.5 kOhm with 40 pF, 12 kOhm with 80 pF, 60 kOhm with
+       three-step ladder from A (1.9 kOhm with 40 pF, 12 kOhm with 80 pF, 57 kOhm with
        140 pF) and 5 pF from PG, with a 25 uA preload
      - loop, pm_shunt: 70.0 deg at tt, 10 pF, 10 mA and 51.7 deg at tt, 100 nF, 10 mA;
        worst 26.7 deg at ff_hot, 1 uF, 0.1 mA (listed as unmet)

@@ -125,8 +125,8 @@ phase lag of that step lands on the crossover for some load capacitance at every
 At light load the pass-gate pole (the replica's gm over the gate capacitance and the Miller
 capacitor) is low as well.
 
-Fix, partial: the single branch became a three-step ladder (1.5 kOhm with 40 pF, 12 kOhm with
-80 pF, 60 kOhm with 140 pF), the PG Miller capacitor fell from 20 pF to 5 pF, a 120 kOhm
+Fix, partial: the single branch became a three-step ladder (1.9 kOhm with 40 pF, 12 kOhm with
+80 pF, 57 kOhm with 140 pF), the PG Miller capacitor fell from 20 pF to 5 pF, a 114 kOhm
 resistor from A to VSS limits the DC gain at A, the replica became two units (ratio 25), M5
 became 40/0.5 and the mirror 36/0.35. That version oscillated at no load, so a 25 uA preload
 from VOUT keeps the pass device and the drive away from their slowest poles. The quiescent
@@ -143,7 +143,7 @@ Cause: the pass device now copies the replica current 25 times instead of 50, an
 limited by a 1 kOhm to 2 kOhm source resistor and in triode with PG near 0.48 V, with M5 at 0.75 V of
 gate drive, pulled only about 0.25 mA from PG, which gives 6.3 mA.
 
-Fix: the sink became 20/0.5 with 300 Ohm. The loaded start-up
+Fix: the sink became 20/0.5 with 0.53 kOhm. The loaded start-up
 then settles in 133 us and recovers from a short in 158 us at ss_cold.
 
 No regulated operating point at ss_cold, 10 mA, 10 pF to 100 pF
