@@ -9,9 +9,9 @@ XMN2C core_p core_n core_r VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 
 XMN2D core_p core_n core_r VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP1 core_n core_p VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ headroom at ss cold
 XMP2 core_p core_p VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1 core_r core_r1 VSS sky130_fd_pr__res_high_po w=1 l=50 $ sets 1 ua
-XR2 core_r1 core_r2 VSS sky130_fd_pr__res_high_po w=1 l=50
-XR3 core_r2 VSS VSS sky130_fd_pr__res_high_po w=1 l=50
+XR1 core_r core_r1 VSS sky130_fd_pr__res_high_po w=1.41 l=70.96 $ 16.6 kohm a unit sets 1 ua, 1.41 is the narrowest kit width that matches as well as w=1
+XR2 core_r1 core_r2 VSS sky130_fd_pr__res_high_po w=1.41 l=70.96
+XR3 core_r2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70.96
 
 * output mirrors
 XMP3 copy_n core_p VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of core
@@ -33,7 +33,7 @@ XRN4 nbias_3 nbias_4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRN5 nbias_4 nbias_5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRN6 nbias_5 nbias_6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRN7 nbias_6 NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XCN NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ load gates add 2 pf
+XCN NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 m=2 $ 2.07 pf in two kit units, load gates add 2 pf
 
 * pbias filter
 * refer the filter to VIN (resistor well and capacitor) to keep PBIAS tracking the supply in a ramp
@@ -46,7 +46,7 @@ XRP6 pbias_5 pbias_6 VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XRP7 pbias_6 pbias_7 VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XRP8 pbias_7 pbias_8 VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XRP9 pbias_8 PBIAS VIN sky130_fd_pr__res_high_po w=0.35 l=60
-XCP PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ load gates add 1 pf
+XCP PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 m=2 $ 2.07 pf in two kit units, load gates add 1 pf
 
 * wire loads
 Cw_core_n core_n VSS 5f

@@ -7,8 +7,8 @@ XMT TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58
 * degenerated cross-quad pair
 * one tail feeds the centre tap, so its noise and mismatch stay common mode
 * the pair well sits on TAIL to keep body effect out of the ss_cold headroom
-XRDP TAIL SOURCEP VSS sky130_fd_pr__res_high_po w=1 l=52 $ sets gm_eff
-XRDN TAIL SOURCEN VSS sky130_fd_pr__res_high_po w=1 l=52 $ sets gm_eff
+XRDP TAIL SOURCEP VSS sky130_fd_pr__res_high_po w=1.41 l=73.78 $ 17.3 kohm sets gm_eff, 1.41 is the narrowest kit width that matches as well as w=1
+XRDN TAIL SOURCEN VSS sky130_fd_pr__res_high_po w=1.41 l=73.78 $ sets gm_eff
 XMPA FOLDP INP SOURCEP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ offset and flicker
 XMPB FOLDP INP SOURCEP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNA FOLDN INN SOURCEN TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
