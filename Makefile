@@ -3,7 +3,7 @@ BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test check sim pending block
+.PHONY: all test check sim pending block crossings
 
 all:
 	signoff run $(CONFIG) || true
@@ -25,3 +25,6 @@ pending:
 
 block:
 	bench/blocks/run $(DECK) $(CORNER)
+
+crossings:
+	$(PYTHON) bench/crossings.py

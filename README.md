@@ -89,7 +89,11 @@ from `signoff run` is signed off.
 block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make check`.
 
+`make crossings` runs the corner crossings that CI leaves out and rewrites doc/crossings.rst
+(about six minutes, and a non-zero exit when a run fails or misses a limit).
+
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/crossings.rst: results at the corner crossings, written by `make crossings`
