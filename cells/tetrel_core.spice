@@ -3,6 +3,7 @@
 .include tetrel_ea.spice
 .include tetrel_gbuf.spice
 .include tetrel_fvf.spice
+.include tetrel_start.spice
 .include tetrel_comp.spice
 .include tetrel_div.spice
 
@@ -10,7 +11,8 @@
 xbias VIN VSS NBIAS PBIAS tetrel_bias
 xea VIN VSS VREF FB E NBIAS PBIAS tetrel_ea
 xgbuf VIN E VSET VSS NBIAS tetrel_gbuf
-xfvf VIN VOUT VSET A GM5 SM5 PG_DRV VSS NBIAS PBIAS VREF FB E tetrel_fvf
+xfvf VIN VOUT VSET A GM5 SM5 PG_DRV VSS NBIAS tetrel_fvf
+xstart VIN VOUT PG_DRV E VSET FB VREF VSS NBIAS PBIAS tetrel_start
 xcomp A PG_DRV VOUT VSS tetrel_comp
 xdiv SNS FB VSS tetrel_div
 .ends tetrel_core

@@ -8,6 +8,7 @@ from .runcheck import checked_run_folder
 from .spicedata import MeasurementError, column, print_figure, read_wrdata
 
 NOMINAL_OUTPUT = 1.2
+TRANSIENT_OP = "Note: Transient op started"
 BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
           "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass."}
 
@@ -32,6 +33,11 @@ def dc(folder):
 
 
 def check_operating_point(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no run log to show how the operating point was found")
+    if TRANSIENT_OP in log.read_text(errors="replace"):
+        raise MeasurementError("the operating point came from the transient fallback, not from the dc search")
     operating, path = load(folder, "op.txt")
     vout = float(column(operating, "v(vout)", path)[0])
     if abs(vout - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
