@@ -14,9 +14,16 @@ bload vout 0 i = {iload} * min(1, max(v(vout), 0))
 .control
 set num_threads=1
 
-* where newton, gmin and source stepping all fail, the operating point comes from a 0.6 ms
-* transient with the supply stepped on; op.txt is checked for the regulated state either way
-optran 1 1 1 1u 0.6m 0
+* settled state as the starting guess of the dc search
+* at ss, -40 C with 10 mA newton, gmin and source stepping fail from the default guess, so the
+* supply is stepped on in a 0.6 ms transient and its end state becomes .nodeset lines in a copy
+* of this deck; ngspice's shell drops quotes, commas and redirection, hence the plain sed words
+tran 1u 0.6m uic
+wrnodev settled.ic
+shell sed -i -e s/^.ic/.nodeset/ settled.ic
+shell cp run.sp settled.sp
+shell sed -i -e /^.control/Q -e 1rsettled.ic settled.sp
+source settled.sp
 set wr_singlescale
 set wr_vecnames
 op

@@ -10,7 +10,8 @@ from .spicedata import MeasurementError, column, print_figure, read_wrdata
 NOMINAL_OUTPUT = 1.2
 TRANSIENT_OP = "Note: Transient op started"
 BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
-          "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass."}
+          "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass.",
+          "start": ".xstart."}
 
 
 def load(folder, name):
@@ -26,10 +27,12 @@ def dc(folder):
     for figure, name in (("vout_v", "v(vout)"), ("pg_v", "v(xldo.pg)"),
                          ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)")):
         values[figure] = signals.steady_value(time, column(data, name, path), end - 50e-6, end, flat=2e-3)
+    sink = column(data, "sink", path)
     print_figure("vout_v", values["vout_v"])
     print_figure("error_pct", 100 * abs(values["vout_v"] - NOMINAL_OUTPUT) / NOMINAL_OUTPUT)
     for figure in ("pg_v", "vset_v", "e_v"):
         print_figure(figure, values[figure])
+    print_figure("sink_ua", 1e6 * float(np.max(np.abs(sink[time >= end - 50e-6]))))
 
 
 def check_operating_point(folder):

@@ -5,7 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meas import post
+from meas.spicedata import MeasurementError
+
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
 def run(args, env):
@@ -72,3 +76,27 @@ def test_startup_settle_and_peak(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["settle_us"]) == pytest.approx(40 * np.log(100), rel=2e-3)
     assert float(figures["peak_v"]) == pytest.approx(1.2, abs=1e-6)
+
+
+def write_operating_point(folder, log_name):
+    write_run_folder(folder)
+    (folder / "run.log").write_text((CASES / log_name).read_text())
+    (folder / "op.txt").write_text(" v(vout)        \n 1.200000000e+00\n")
+
+
+def test_operating_point_from_dc_search_passes(tmp_path):
+    write_operating_point(tmp_path, "op_direct.log")
+    post.check_operating_point(tmp_path)
+
+
+def test_operating_point_from_transient_fallback_fails(tmp_path):
+    write_operating_point(tmp_path, "op_fallback.log")
+    with pytest.raises(MeasurementError, match="transient fallback"):
+        post.check_operating_point(tmp_path)
+
+
+def test_operating_point_without_log_fails(tmp_path):
+    write_operating_point(tmp_path, "op_direct.log")
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasurementError, match="no run log"):
+        post.check_operating_point(tmp_path)
