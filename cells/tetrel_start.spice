@@ -2,8 +2,8 @@
 .subckt tetrel_start VIN VOUT PG E VSET FB VREF VSS NBIAS PBIAS
 
 * comparator input with lead from vout
-XRl FB FBL VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
-XCl FBL VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 50 ns lead
+XRl FB FBL VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 kOhm
+XCl FBL VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 100 ns lead
 
 * start-up sink, on while fb is more than about 45 mV below vref
 * the 4:1 pair offset puts the threshold near 1.11 V, where m5 alone can carry the full load
@@ -15,10 +15,18 @@ XSa ST FBL ST_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XSb ST_D VREF ST_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSl ST_D ST_D VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XSm ST ST_D VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rate limit
+* the comparator's pmos mirror lets go slowly, so with a light load the sink would carry the output
+* far past the threshold; the sink is cut while vout rises faster than about 1 V/us
 XMss PG ST SS_DEG VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pulls the pass gate low
 XRss SS_DEG VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.35 $ 0.53 kOhm with its heads: limits the sink at ff, 105 C
-XIp STB ST VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up: the switches close as soon as the sink conducts
+XSr ST RATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 nA at rest, well under the 0.25 uA tail; 5 uA with 0.2 V on rate
+XCr RATE VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XRq RATE PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA
+XRn RATE RATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rests just under threshold, 0.3 MOhm
+XIp STB PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA pull-up: the switches close as soon as the sink conducts
 XIn STB ST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCh STB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the switches closed for about 9 us between cut pulses
 
 * e boost while the sink is on, limited to the e that would hold vout where it is now
 * emax = vout - vsg(mc) + vgs(native), from replicas at the current densities of mc and the buffer
@@ -57,6 +65,7 @@ XRv VSET NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * wire loads
 Cw_st ST VSS 5f
 Cw_fbl FBL VSS 5f
+Cw_rate RATE VSS 5f
 Cw_gc GC VSS 5f
 Cw_z Z VSS 5f
 Cw_d D VSS 5f
