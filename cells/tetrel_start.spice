@@ -24,9 +24,8 @@ XSr ST RATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XCr RATE VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XRq RATE PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA
 XRn RATE RATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rests just under threshold, 0.3 MOhm
-XIp STB PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA pull-up: the switches close as soon as the sink conducts
+XIp STB ST VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up: the switches close once the sink conducts
 XIn STB ST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCh STB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the switches closed for about 9 us between cut pulses
 
 * e boost while the sink is on, limited to the e that would hold vout where it is now
 * emax = vout - vsg(mc) + vgs(native), from replicas at the current densities of mc and the buffer
