@@ -47,7 +47,10 @@ alter rtie = 1e12
 alter rhold = 1m
 alter fsource gain = -1
 op
-wrdata op.txt v(vout)
+let a_op = v(xldo.xcore.a)
+let e_op = v(xldo.xcore.e)
+let vset_op = v(xldo.xcore.vset)
+wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 
 alter vouter ac = 1
 ac dec 20 1 1g

@@ -27,7 +27,10 @@ source settled.sp
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(vout)
+let a_op = v(xldo.xldo.xcore.a)
+let e_op = v(xldo.xldo.xcore.e)
+let vset_op = v(xldo.xldo.xcore.vset)
+wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 ac dec 20 100 1meg
 wrdata psrr.txt v(vout) v(vin)
 .endc

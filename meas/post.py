@@ -8,6 +8,9 @@ from .runcheck import checked_run_folder
 from .spicedata import MeasurementError, column, print_figure, read_wrdata
 
 NOMINAL_OUTPUT = 1.2
+HEADROOM = 0.15
+E_FLOOR, E_BELOW_INPUT = 0.5, 0.45
+VSET_FLOOR = 0.3
 TRANSIENT_OP = "Note: Transient op started"
 BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
           "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass.",
@@ -25,13 +28,15 @@ def dc(folder):
     end = time[-1]
     values = {}
     for figure, name in (("vout_v", "v(vout)"), ("pg_v", "v(xldo.pg)"),
-                         ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)")):
+                         ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)"),
+                         ("va_v", "v(xldo.xldo.xcore.a)")):
         values[figure] = signals.steady_value(time, column(data, name, path), end - 50e-6, end, flat=2e-3)
     sink = column(data, "sink", path)
     print_figure("vout_v", values["vout_v"])
     print_figure("error_pct", 100 * abs(values["vout_v"] - NOMINAL_OUTPUT) / NOMINAL_OUTPUT)
-    for figure in ("pg_v", "vset_v", "e_v"):
+    for figure in ("pg_v", "vset_v", "e_v", "va_v"):
         print_figure(figure, values[figure])
+    print_figure("vsd_mc_v", values["vout_v"] - values["va_v"])
     print_figure("sink_ua", 1e6 * float(np.max(np.abs(sink[time >= end - 50e-6]))))
 
 
@@ -42,9 +47,17 @@ def check_operating_point(folder):
     if TRANSIENT_OP in log.read_text(errors="replace"):
         raise MeasurementError("the operating point came from the transient fallback, not from the dc search")
     operating, path = load(folder, "op.txt")
-    vout = float(column(operating, "v(vout)", path)[0])
+    vout, vin, a, e, vset = (float(column(operating, name, path)[0])
+                             for name in ("v(vout)", "v(vin)", "a_op", "e_op", "vset_op"))
     if abs(vout - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
         raise MeasurementError(f"the operating point has vout = {vout:.4g} V, not the regulated state")
+    windows = (("v(a), the i_b sink's headroom", a, HEADROOM, vout),
+               ("vsd of mc", vout - a, HEADROOM, vout),
+               ("v(e)", e, E_FLOOR, vin - E_BELOW_INPUT),
+               ("v(vset)", vset, VSET_FLOOR, vin))
+    for name, value, low, high in windows:
+        if not low <= value <= high:
+            raise MeasurementError(f"the operating point has {name} = {value:.3g} V, outside {low:.3g} V to {high:.3g} V")
 
 
 def loop(folder):

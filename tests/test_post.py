@@ -78,10 +78,11 @@ def test_startup_settle_and_peak(tmp_path):
     assert float(figures["peak_v"]) == pytest.approx(1.2, abs=1e-6)
 
 
-def write_operating_point(folder, log_name):
+def write_operating_point(folder, log_name, a=0.7, e=0.78, vset=0.64):
     write_run_folder(folder)
     (folder / "run.log").write_text((CASES / log_name).read_text())
-    (folder / "op.txt").write_text(" v(vout)        \n 1.200000000e+00\n")
+    (folder / "op.txt").write_text(" v(vout) v(vin) a_op e_op vset_op\n"
+                                   f" 1.2 1.8 {a} {e} {vset}\n")
 
 
 def test_operating_point_from_dc_search_passes(tmp_path):
@@ -99,4 +100,20 @@ def test_operating_point_without_log_fails(tmp_path):
     write_operating_point(tmp_path, "op_direct.log")
     (tmp_path / "run.log").unlink()
     with pytest.raises(MeasurementError, match="no run log"):
+        post.check_operating_point(tmp_path)
+
+
+@pytest.mark.parametrize("node, value, message", [
+    ("a", 0.1, "sink's headroom"), ("a", 1.1, "vsd of mc"),
+    ("e", 0.45, "v\\(e\\)"), ("e", 1.4, "v\\(e\\)"), ("vset", 0.25, "v\\(vset\\)")])
+def test_operating_point_outside_its_windows_fails(tmp_path, node, value, message):
+    write_operating_point(tmp_path, "op_direct.log", **{node: value})
+    with pytest.raises(MeasurementError, match=message):
+        post.check_operating_point(tmp_path)
+
+
+def test_operating_point_without_node_voltages_fails(tmp_path):
+    write_operating_point(tmp_path, "op_direct.log")
+    (tmp_path / "op.txt").write_text(" v(vout)\n 1.2\n")
+    with pytest.raises(MeasurementError, match="no column"):
         post.check_operating_point(tmp_path)
