@@ -10,7 +10,7 @@ XMib A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 p
 * is largest at ff, 105 C, where m5 needs the least gate drive, and smallest at ss, -40 C
 XMsh A_SHIFT PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, one pbias unit
 XRsh A_SHIFT A VSS sky130_fd_pr__res_high_po w=0.69 l=230 $ 109 kOhm
-XCsh A_SHIFT A sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF, ten times the m5 gate, keeps the shift flat in frequency
+XCsh A_SHIFT A sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF, over ten times the m5 gate, keeps the shift flat in frequency
 
 * gate drive
 * m5 has its well on its own source, so the loop probe that holds SM5 breaks the body path as well
@@ -23,8 +23,8 @@ XMfl PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 
 * pass-gate load
 * at light load the replica carries a few microamperes and its gm alone puts the pass-gate pole on the
-* shunt crossover; the resistor adds 50 uS there and sets the gain from m8 to the pass device
-XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kOhm, 30 uA at 10 mA, ss, -40 C
+* shunt crossover; the resistor adds 14 uS there and sets the gain from m8 to the pass device
+XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt with no load; 20 kOhm keeps the start-up sink from starting a light load at ss, -40 C
 
 * wire loads
 Cw_a A VSS 10f

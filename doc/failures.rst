@@ -149,17 +149,139 @@ then settles in 133 us and recovers from a short in 158 us at ss_cold.
 No regulated operating point at ss_cold, 10 mA, 10 pF to 100 pF
 ----------------------------------------------------------------
 
-The AC benches (loop, psrr) at ss_cold with 10 mA and 10 pF, 30 pF or 100 pF find no
-regulated operating point: Newton, gmin and source stepping fail, and ngspice's transient
-fallback, which steps the supply on with the full load, ends at 1.04 V near the start-up
-comparator's threshold, or takes many minutes. A transient with a 10 us ramp and the load
-applied after start-up settles at 1.198 V there without ringing.
+The AC benches (loop, psrr) at ss_cold with 10 mA found no regulated operating point: Newton, gmin
+and source stepping failed, and ngspice's transient fallback ended at 1.04 V near the start-up
+comparator's threshold, or took many minutes. A transient settled at 1.198 V there.
 
-Cause: not found yet. A transient from zero with a 1 ns supply step, 10 pF and the 10 mA load
-on from the start settles at 1.199 V in 300 us, so the circuit starts there; only the
-operating-point search fails. A 1.5 ms fallback and a load that stays resistive up to 1.15 V
-did not help. A 1 TOhm shunt on every node (.option rshunt) lets gmin stepping converge in
-ngspice's default mode, but not under the HSPICE compatibility mode that the sign-off runs use.
+Cause: not a second DC state. Newton started from the end state of the transient fallback did not
+converge, for the first-cut cells (VOUT 1.275 V, E 1.62 V) nor with the E clamp (1.04 V), while
+Newton started from a settled regulated state converged. The search itself fails from the default
+guess.
 
-Fix: none yet. The op check in the post script refuses these points, and their rows are
-listed as unmet.
+Fix: every AC bench steps the supply on in a 0.6 ms transient, writes its end state with wrnodev,
+turns it into .nodeset lines of a copy of the deck, and lets Newton converge on its own from
+there. The post scripts refuse a run whose log shows the transient fallback, and hold A, E and
+VSET inside their windows. All ten loop points and all four psrr points at ss_cold with 10 mA
+now find the operating point directly.
+
+Output jumps to 1.61 V at the end of the input ramp
+----------------------------------------------------
+
+startup at tt, -40 C, 100 pF, no load: 1.61 V near the end of the 10 us ramp.
+
+Cause: the comparator fired while NBIAS was still settling, with VOUT at 0.68 V. The sink pulled
+PG from 1.14 V to 0.78 V within 0.1 us, and the comparator's PMOS mirror let go about 150 ns late
+with VOUT rising at about 6 V/us.
+
+Fix: a bias detector keeps the sink off until NBIAS is near its final value, a lead from VOUT on
+the comparator input and a rate limit cut the sink early. The peak is now the final value.
+
+Output follows the input ramp at 105 C with the sink off
+---------------------------------------------------------
+
+startup at 105 C (ss and ff): 1.36 V during the ramp.
+
+Cause: before the bias is up the buffer has no sink current, so VSET rode up with VOUT through
+the gate of Mc. Mc was off, A lagged VOUT through the ladder, and M5 turned M8 on.
+
+Fix: the bias detector also pulls VSET down until the bias is up.
+
+E winds up during an output short and a loaded start-up
+--------------------------------------------------------
+
+startup_load at ff_hot, 105 C: 1.57 V after the 50 us short is released, 1.51 V in the loaded
+start-up.
+
+Cause: while FB sits near zero the EA slews C_SET upward, and the E boost capped only itself.
+
+Fix: a clamp that sinks up to 20 uA from E while the start-up sink is on, whenever a 1/30 copy of
+Mc shows that Mc would carry less than I_B. E is then held where the present VOUT is kept,
+whatever drives it. Both peaks now equal the final value.
+
+Start-up switches created a DC state at 1.03 V
+----------------------------------------------
+
+loop at ss_cold, 10 mA, 1 nF and 3 nF: Newton converged at VOUT 1.03 V.
+
+Cause: with a pull-up on the switch node from PBIAS, the boost and the clamp acted while the
+comparator was only half on. That comparator is weak at ss, -40 C (its tail devices are in
+triode), and the clamp then held E at the value for the present VOUT with A near ground.
+
+Fix: the switches are driven by an inverter from the comparator output again, so they act only
+once the sink is fully on. A two-threshold trip point was tried first and left E wound up at
+10 pF and 100 pF.
+
+Rate limit that never let the sink on at ss_cold
+------------------------------------------------
+
+startup at ss_cold, -40 C: 258 us to settle.
+
+Cause: the rate limit's pull-down rested at 0.5 uA, above the comparator's 0.25 uA slow tail.
+
+Fix: its rest current was cut to about 30 nA.
+
+Mc in triode at ff_hot with light load
+--------------------------------------
+
+dc state at ff_hot, 1.98 V: Vsd(Mc) was 53 mV at no load and 73 mV at 0.1 mA, with gds of Mc
+three times its gm, so the gain from VOUT to A fell below 1. At ss_cold with 10 mA, A sat at
+0.21 V with M5 carrying 364 uA (scratch transients, schematic).
+
+Cause: A is the drain of Mc and the gate of M5, and both sources sit on VOUT, so Vsd(Mc) equals
+Vsg(M5). M5 (pfet_01v8_lvt) needs only tens of millivolts of gate drive at 105 C with a few
+microamperes, and close to 1 V at -40 C with 0.36 mA.
+
+Fix: the mirror ratio from M7 to M8 rose from 2 to 4, which halves the M5 current at 10 mA, and a
+level shift of one PBIAS unit into 109 kOhm (bypassed by 3.6 pF) sits between A and the M5 gate.
+The shift follows the bias current times a poly resistor, so it is 0.14 V at ff, 105 C, 0.11 V at
+tt and 0.08 V at ss, -40 C (no load). Vsd(Mc) is now 0.26 V at ff_hot with no load, and A is 0.23 V at
+ss_cold with 10 mA. Two other fixes were tried first. A ratio of 8 with an 8 uA bleed gave
+0.16 V, but M5 then carried the bleed current at light load, the shunt gain at 0.1 mA rose four
+times and the output oscillated by 30 mV peak to peak at ff_hot with no load (pm_shunt 0.4 deg at
+10 pF, 0.1 mA). M5 with its well on VIN shifted its threshold by 0.14 V at ff, 105 C and 0.08 V
+at ss, -40 C, but also let supply ripple into the drive and left a dead zone in which the
+mirror was off at no load.
+
+Loop bench read the shunt return through the body of M5
+--------------------------------------------------------
+
+Scratch runs of the loop bench showed the gain from the M5 gate to the mirror node rising by
+18 dB from 10 kHz to 1 MHz (ff_hot, no load, 300 pF).
+
+Cause: a measurement error. The break held the source of M5 but not its well, which sat on
+VOUT, so VOUT still reached the M5 current through the body effect and a closed inner loop stayed
+inside the measurement. The margins of the first cut were read with it.
+
+Fix: M5 has its well on its own source, which is VOUT in the regulator, so the held SM5 breaks
+the body path as well. With the corrected break the first cut's worst margin at the locked
+points was 18.8 deg (ff_hot, 1 uF, 0.1 mA) instead of 26.7 deg.
+
+Shunt margin at light load with 30 pF to 30 nF
+-----------------------------------------------
+
+pm_shunt and pm_shunt_between stay under 45 deg at light load with mid-range capacitances and,
+at tt, with 10 mA and 10 pF to 100 pF.
+
+Cause: at light load the shunt loop crosses over where the output pole (gm of Mc over C_L) and
+the pass-gate pole (the replica's gm over the gate and Miller capacitance) meet, and the ladder's
+step from its dc gain to its high-frequency gain adds its lag there. The replica carries a few
+microamperes at ff, 105 C, because the pass device at 0.78 V of drop conducts up to 170 times the
+replica current, not 25. Two demands meet at those crossovers: the load step needs the gain
+from VOUT to A to stay high up to about 1 MHz, and the margin needs it near 1 or lower from
+0.3 MHz to 3 MHz at light load. By the gain-phase relation, a gain that falls by a decade over
+a decade lags about 90 deg, so no ladder meets both.
+
+Three attempts, each on the loop grid of 110 points at tt, ff_hot and ss_cold (scratch runs of
+the loop bench, schematic):
+
+1. A search over the ladder (two and three steps), the Miller capacitor, the resistor from PG to
+   VIN and the preload, 21 steps: worst locked point 27.5 deg, 25 points under 45 deg, undershoot
+   40 mV to 43 mV.
+2. Limited gain, with the dc load at A cut to 12 kOhm to 17 kOhm: worst 37.8 deg, 11 points
+   under 45 deg, but the undershoot rose to 70 mV to 89 mV and the quiescent current to 144 uA.
+3. The committed design (ladder of 1.9 kOhm with 60 pF and 7.5 kOhm with 80 pF, 71 kOhm at A,
+   5.5 pF from PG to VOUT, 20 kOhm from PG to VIN): worst locked point 28.5 deg, undershoot
+   34 mV to 40 mV.
+
+Fix: none that meets both rows. pm_shunt and pm_shunt_between stay listed as unmet with their best
+figures, and the load step is kept.

@@ -14,9 +14,9 @@ transistor level on the kit's devices.
   |                                                replica, 2 units     Mp, 50 units
  divider (1/2) <-- SNS                                    |                 |
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
-                     M5: S=VOUT G=A -> M7 => M8 sinks from PG               |
-                     RC ladder: A to VOUT, Cc: PG to VOUT                   VOUT -- load
-                     start-up sink on PG (FB against VREF), 25 uA preload on VOUT
+                     A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
+                     RC ladder: A to VOUT, Cp: PG to VOUT, 20k: PG to VIN   VOUT -- load
+                     start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
 
@@ -31,14 +31,16 @@ transistor level on the kit's devices.
 | VSS | ground |
 
 `cells/tetrel_ldo.spice` holds no devices. It wires the two leaves, `tetrel_core` and
-`tetrel_pass`, in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG) and M5 gate and source
-(GM5, SM5) are brought out for the loop probes, and `tetrel_ldo` joins them.
+`tetrel_pass`, in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG), shifted drive node
+(A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, and
+`tetrel_ldo` joins them.
 
 | Block | File |
 |---|---|
 | error amplifier | cells/tetrel_ea.spice |
 | gate buffer | cells/tetrel_gbuf.spice |
-| FVF control, gate drive and start-up sink | cells/tetrel_fvf.spice |
+| FVF control and gate drive | cells/tetrel_fvf.spice |
+| start-up sink and E clamp | cells/tetrel_start.spice |
 | compensation | cells/tetrel_comp.spice |
 | bias | cells/tetrel_bias.spice |
 | divider | cells/tetrel_div.spice |
