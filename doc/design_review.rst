@@ -9,6 +9,9 @@ added R13 while its loop bench was built.
 
 Figures are from the schematic (tetrel_core and tetrel_pass with junction areas and wire
 loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the benches named.
+R1 to R13 and S1 to S5 give the figures of the first cut (signoff run of 2026-12-21). F1 to F10
+give those of the signoff run of 2026-12-22 at commit 64ce24a, where the later design changed
+them.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +144,88 @@ loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the b
        while a 1 uF output charges
      - startup_peak_1u (own row), 1 uF, no load, 1.98 V: 1.225 V at worst (limit 1.26 V).
        With 100 pF the start-up peak reaches 1.61 V (startup_peak, listed as unmet)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review would read it: every cell, every bench, the post
+scripts and the run folders of a clean-clone CI run. F1 to F10 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure of this cut
+   * - F1
+     - Mc leaves saturation at ff_hot with light load (Vsd 70 mV at 0.1 mA), so the shunt loop
+       loses its gain
+     - high
+     - Mirror ratio from 2 to 4, and a level shift of one PBIAS unit into 109 kOhm (bypassed by
+       3.6 pF) between A and the M5 gate, 0.14 V at ff, 105 C and 0.08 V at ss, -40 C. The well of
+       M5 moved to its own source, which also corrected the shunt probe (failures page)
+     - dc, own rows mc_headroom and sink_headroom at no load, 0.1 mA and 10 mA: Vsd(Mc) 0.210 V
+       at worst (ff_hot, no load), V(A) 0.236 V at worst (ss_cold, 10 mA); loop prints
+       fc_shunt_hz at every point, 1 uF included
+   * - F2
+     - No DC operating point at ss_cold with 10 mA, AC figures from the transient fallback
+     - high
+     - Not a second DC state. The AC benches start Newton from .nodeset lines written from a
+       settled 0.6 ms transient, and the post scripts refuse the transient fallback and hold A,
+       Vsd(Mc), E and VSET inside their windows
+     - loop, psrr and noise: every point at every corner has a direct operating point;
+       tests/test_post.py: fallback log, missing log, five windows, missing node voltages
+   * - F3
+     - Devices that the kit's layout generators cannot draw
+     - high
+     - Every res_high_po is at 0.35, 0.69, 1.41 or 2.85 um and every cap_mim_m3_1 is an array of
+       units of 30 um by 30 um or less, at the values they set before (EA degeneration 1.41/73.78,
+       bias core 1.41/70.96, bias filters 22.58 um units, start-up sink 2.85/3.35, ladder and
+       Miller capacitors in 30 um units)
+     - read from every cell; LVS belongs to the drawing stage (listed as pending, layout)
+   * - F4
+     - Output at 1.61 V at power-up with 100 pF and no load
+     - medium
+     - Bias detector holds the sink off and VSET down until the bias is up, lead and rate limit on
+       the comparator, 70 kOhm from PG to VIN (failures page)
+     - startup_peak (own row): 1.257 V at worst (ff_hot, -40 C)
+   * - F5
+     - The transistor check in the post scripts refuses every extracted netlist
+     - medium
+     - Not built: belongs to the drawing stage
+     - listed as pending (layout)
+   * - F6
+     - Undershoot with little margin at every corner (70.8 mV at ff_hot)
+     - medium
+     - F1's gain at light load and the resistor from PG to VIN
+     - undershoot: 46.1 mV at worst (ff_hot); make crossings: 54.3 mV at ss, 105 C, 1.62 V and
+       50.6 mV at tt with high passives (listed as unmet)
+   * - F7
+     - psrr_1k with 1.1 dB of margin, from a transient end state
+     - medium
+     - Measured again from direct operating points
+     - psrr_1k: 37.9 dB at worst (ss_cold, 1 uF), 1.9 dB of margin
+   * - F8
+     - Quiescent current past the plan's 100 uA
+     - low
+     - The 25 uA preload was removed
+     - quiescent: 101.3 uA at tt
+   * - F9
+     - E winds up during an output short and a loaded start-up (1.57 V)
+     - high
+     - A clamp sinks up to 20 uA from E while the start-up sink is on, whenever a copy of Mc shows
+       that Mc would carry less than I_B
+     - startup_load_peak and short_recovery_peak (own rows): 1.2003 V at worst
+   * - F10
+     - A model with fixed drive parameters cannot show the light-load failure
+     - medium
+     - Not built: belongs to the model stage
+     - listed as pending (model)
+
+The shunt margin at light load stays under 45 deg (pm_shunt 19.9 deg at ff_hot, 1 nF, 0.1 mA;
+pm_shunt_between 17.2 deg at ff_hot, 300 pF, 0.1 mA) after three recorded attempts, and is listed
+as unmet. The start-up sink stays off in regulation over 30 mismatch samples (startup_sink_off,
+own row, 6.2e-5 uA at most).

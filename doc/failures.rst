@@ -280,8 +280,40 @@ the loop bench, schematic):
 2. Limited gain, with the dc load at A cut to 12 kOhm to 17 kOhm: worst 37.8 deg, 11 points
    under 45 deg, but the undershoot rose to 70 mV to 89 mV and the quiescent current to 144 uA.
 3. The committed design (ladder of 1.9 kOhm with 60 pF and 7.5 kOhm with 80 pF, 71 kOhm at A,
-   5.5 pF from PG to VOUT, 20 kOhm from PG to VIN): worst locked point 28.5 deg, undershoot
-   34 mV to 40 mV.
+   5.5 pF from PG to VOUT, 70 kOhm from PG to VIN): worst locked point 19.9 deg (ff_hot, 1 nF,
+   0.1 mA) and 17.2 deg between them (ff_hot, 300 pF, 0.1 mA), undershoot 38.3 mV to 46.1 mV
+   (signoff run at commit 64ce24a). With 20 kOhm from PG to VIN the margins were up to 7 deg
+   better, but the start-up failed (next entry).
 
 Fix: none that meets both rows. pm_shunt and pm_shunt_between stay listed as unmet with their best
 figures, and the load step is kept.
+
+Pass-gate resistor of 20 kOhm stalled the start-up at ss, -40 C
+----------------------------------------------------------------
+
+signoff run at commit 09aca17: the loop bench's settling transient at ss_cold, 10 pF,
+0.1 mA ended at 0.93 V, so its operating point came from the transient fallback, and startup
+peaked at 1.271 V at tt, 105 C. A scratch transient with the supply stepped on at ss_cold
+wandered between 0.5 V and 1.04 V for 2 ms with E held at 0.41 V by the clamp.
+
+Cause: the resistor from PG to VIN draws 40 uA to 75 uA at ss, -40 C that the start-up sink must
+pull first, and the sink, with its gate at 0.55 V to 1 V there, cannot. At 105 C the resistor held
+PG at VIN during the input ramp, so the sink started the output from 0.09 V at full strength and
+the comparator let go late.
+
+Fix: 70 kOhm. The loop bench's 0.6 ms settling transient at ss_cold, 10 pF, 0.1 mA then reaches
+the regulated state (signoff run at 64ce24a), a scratch stepped start-up with 50 kOhm settled
+within 400 us, and the start-up peak is 1.257 V at worst (ff_hot, -40 C). Opening the resistor while the sink is on, a three times
+faster rate limit, and a 2.4 times larger sink resistor were tried first and left peaks of 1.25 V
+to 1.32 V.
+
+Undershoot at the corner crossings
+----------------------------------
+
+make crossings at commit 64ce24a: 54.3 mV at ss, 105 C, 1.62 V, 50.1 mV at 1.98 V and 50.6 mV at
+tt with high passives, against 46.1 mV at ff_hot in CI.
+
+Cause: not analysed. The high resistor corner raises the ladder resistors and the pass-gate
+resistor together, and the slow transistors at 105 C lower the drive's speed at 0.5 mA.
+
+Fix: none yet, listed as unmet.

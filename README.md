@@ -48,33 +48,39 @@ transistor level on the kit's devices.
 
 ## Results
 
-From `signoff run signoff/tetrel.toml` on 2026-12-21, on the schematic (no layout is drawn
-yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C,
-low R and C). Rows not met stand in `signoff/pending` with their reason. The last six rows
-are the project's own, added after a second review of the plan.
+From `signoff run signoff/tetrel.toml` on 2026-12-22 at commit 64ce24a, on the schematic (no
+layout is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
+(1.98 V, 105 C, low R and C). Rows not met stand in `signoff/pending` with their reason. The rows
+from startup_loaded on are the project's own. The corner crossings that CI leaves out are in
+doc/crossings.rst.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, output at tt, no load and 10 mA | 1.164 V to 1.236 V | 1.2002 V | tt, no load | met |
-| function, output at 1.62 V and 1.98 V | 1.164 V to 1.236 V | 1.2004 V | ff_hot, no load, 1.98 V | met |
-| noise, 10 Hz to 100 kHz at 1 mA | 40 uVrms or less | 27.3 uVrms | ff_hot, 1 nF | met |
-| pm_outer | 45 deg or more | 53.9 deg | ff_hot, 1 uF, 0.1 mA | no figure at ss_cold, 10 pF, 10 mA |
-| pm_shunt | 45 deg or more | 26.7 deg | ff_hot, 1 uF, 0.1 mA | not met |
-| undershoot, 0.5 mA to 5 mA in 1 us, 100 pF | 50 mV or less | 70.8 mV | ff_hot | not met |
-| psrr_1k at 10 mA, 1.62 V | 36 dB or more | 37.1 dB | ss_cold, 1 uF | no trusted figure at ss_cold, 10 pF |
-| output_error | 3 % or less | 0.030 % | ff_hot, no load | met |
-| output_error_mismatch, 30 seeds | 3 % or less | 0.63 % | tt, no load | met |
-| quiescent, no load | 150 uA or less | 117 uA | tt | met |
-| startup, 10 us ramp, 100 pF | 300 us or less | 272 us | ss_cold, 105 C | met |
-| model_undershoot | 20 % or less | not measured | | model not built |
-| noise_stretch | 20 uVrms or less | 27.3 uVrms | ff_hot, 1 nF | stretch, not met |
-| psrr_100k | 30 dB or more | 15.9 dB | ss_cold, 10 pF | stretch, not met |
-| startup_loaded, 120 Ohm | 300 us or less | 133 us | ss_cold, -40 C | met |
-| short_recovery, 120 Ohm | 300 us or less | 158 us | ss_cold, -40 C | met |
-| startup_peak_1u, no load, 1.98 V | 1.26 V or less | 1.225 V | ff_hot | met |
-| startup_peak, 100 pF, no load | 1.26 V or less | 1.61 V | tt, -40 C | not met |
-| pm_shunt_between, 30 pF to 30 nF | 45 deg or more | 42.1 deg | tt, 300 pF, 0.1 mA | not met |
-| pm_outer_between, 30 pF to 30 nF | 45 deg or more | met where measured | | no figure at ss_cold, 30 pF and 100 pF, 10 mA |
+| function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | met |
+| function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | met |
+| noise | 40 uVrms or less | 29.514 uVrms | ff_hot cload=100n iload=1m | met |
+| pm_outer | 45 deg or more | 67.489 deg | ff_hot cload=1u iload=0.1m | met |
+| pm_shunt | 45 deg or more | 19.935 deg | ff_hot cload=1n iload=0.1m | missed |
+| undershoot | 50 mV or less | 46.142 mV | ff_hot | met |
+| psrr_1k | 36 dB or more | 37.878 dB | ss_cold cload=1u iload=10m vdd=1.62 | met |
+| output_error | 3 % or less | 0.021401 % | ff_hot iload=0 | met |
+| output_error_mismatch | 3 % or less | 0.59773 % | tt iload=0 sample 20 | met |
+| quiescent | 150 uA or less | 101.32 uA | tt | met |
+| startup | 300 us or less | 211.39 us | ss_cold temp=105 | met |
+| model_undershoot | 20 % or less | not measured |  | not measured |
+| noise_stretch | 20 uVrms or less | 29.514 uVrms | ff_hot cload=100n iload=1m | missed (stretch) |
+| psrr_100k | 30 dB or more | 21.861 dB | ff_hot cload=100n iload=10m vdd=1.62 | missed (stretch) |
+| startup_loaded | 300 us or less | 170.1 us | ss_cold temp=-40 | met |
+| short_recovery | 300 us or less | 161.08 us | ss_cold temp=-40 | met |
+| startup_peak_1u | 1.26 V or less | 1.2011 V | ff_hot cload=1u vdd=1.98 | met |
+| startup_peak | 1.26 V or less | 1.2572 V | ff_hot temp=-40 | met |
+| startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | met |
+| short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | met |
+| pm_shunt_between | 45 deg or more | 17.214 deg | ff_hot cload=300p iload=0.1m | missed |
+| pm_outer_between | 45 deg or more | 88.599 deg | ff_hot cload=30n iload=0.1m | met |
+| mc_headroom | 0.15 V or more | 0.21045 V | ff_hot iload=0 | met |
+| sink_headroom | 0.15 V or more | 0.23623 V | ss_cold iload=10m | met |
+| startup_sink_off | 0.1 uA or less | 6.1988e-05 uA | tt iload=0 sample 29 | met |
 
 ## Running
 
