@@ -1,9 +1,12 @@
 CONFIG := signoff/tetrel.toml
+DRAWN := tetrel_pass
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test check sim pending block crossings
+.PHONY: all test check sim pending block crossings layout blocks
 
 all:
 	signoff run $(CONFIG) || true
@@ -12,10 +15,21 @@ all:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+	$(MAKE) blocks
 	signoff run $(CONFIG)
+
+# every drawn leaf from its script; magic runs from the project's root
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	$(MAGIC) $< </dev/null
+
+# drc, lvs, extraction and the block's own row, one configuration a drawn leaf
+blocks: layout
+	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

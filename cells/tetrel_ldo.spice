@@ -1,5 +1,6 @@
 * tetrel_ldo
-* the leaves tetrel_core and tetrel_pass are read beside this file
+* the leaves, tetrel_pass among them, are read beside this file
+.include tetrel_core.spice
 
 * pass gate, m5 gate and m5 source split for the loop probes
 .subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5

@@ -57,8 +57,4 @@ XMp47 VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 XMp48 VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMp49 VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMp50 VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads
-Cw_pg PG 0 40f
-Cw_vout VOUT 0 100f
 .ends tetrel_pass

@@ -1,10 +1,11 @@
 import os
 import re
+import tomllib
 from pathlib import Path
 
 from .spicedata import MeasurementError
 
-ALLOWED_ELEMENTS = ("x", "c")
+CONFIG = "signoff/tetrel.toml"
 
 
 def run_folder():
@@ -32,31 +33,61 @@ def check_corner(folder):
         raise MeasurementError(f"run.log shows TEMP {sorted(temps)}, expected {temperature}")
 
 
-def check_transistors(folder, cells=("tetrel_core", "tetrel_pass")):
-    """Every listed cell is built from kit devices, own subcircuits and wire-load capacitors."""
+def leaves(config=CONFIG):
+    """The leaves of the configuration, and those of them that are drawn."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout", library.get("layout"))}
+    if not cells:
+        raise MeasurementError(f"{config}: no leaves listed")
+    return cells, drawn
+
+
+def check_transistors(folder, cells=None, drawn=None):
+    """Every leaf is built from kit devices: a schematic leaf with wire-load capacitors named Cw_,
+    a drawn leaf as extracted, with its parasitic capacitors and substrate ties."""
+    if cells is None:
+        cells, drawn = leaves()
+    drawn = set(drawn or ())
     path = folder / "cells.spice"
     if not path.is_file():
         raise MeasurementError(f"{path}: no cell netlist")
-    found = set()
+    found = {}
     inside = None
+    previous = ""
     for line in path.read_text().splitlines():
         words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("+"):
+        if not words or words[0].startswith("+"):
+            continue
+        if words[0].startswith("*"):
+            previous = line
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = words[1]
-            found.add(inside)
+            found[inside] = previous.strip() == f"* {inside}, extracted by Magic"
         elif keyword == ".ends":
             inside = None
         elif inside and not keyword.startswith("."):
-            if not keyword.startswith(ALLOWED_ELEMENTS):
+            extracted = found[inside]
+            if keyword.startswith("x"):
+                pass
+            elif keyword.startswith("c"):
+                if not extracted and not keyword.startswith("cw_"):
+                    raise MeasurementError(f"{inside}: capacitor {words[0]} is not a wire load")
+            elif keyword.startswith("r") and extracted and "untied_substrate" in (w.lower() for w in words[1:3]):
+                pass
+            else:
                 raise MeasurementError(f"{inside}: element {words[0]} is not a kit device")
-            if keyword.startswith("c") and not keyword.startswith("cw_"):
-                raise MeasurementError(f"{inside}: capacitor {words[0]} is not a wire load")
-    missing = set(cells) - found
+        previous = line
+    missing = set(cells) - set(found)
     if missing:
         raise MeasurementError(f"cells.spice lacks {', '.join(sorted(missing))}")
+    for cell in cells:
+        if found[cell] != (cell in drawn):
+            state = "extracted" if found[cell] else "a schematic"
+            raise MeasurementError(f"cells.spice holds {cell} as {state}, against the configuration")
 
 
 def checked_run_folder():

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import post
+from meas import post, runcheck
 from meas.spicedata import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,11 +24,24 @@ def test_missing_run_folder_fails():
     assert "=" not in result.stdout
 
 
+def leaf_netlist(extra=""):
+    """The configuration's leaves, each drawn one as extracted, with extra lines in tetrel_pass."""
+    cells, drawn = runcheck.leaves()
+    text = ""
+    for cell in cells:
+        if cell in drawn:
+            text += f"* {cell}, extracted by Magic\n.subckt {cell} a\nX0 a a a a sky130_fd_pr__pfet_01v8\n"
+            text += "Cw0 a untied_substrate 2.8e-15\nRsubstrate untied_substrate 0 1m\n"
+        else:
+            text += f".subckt {cell} a\nXm1 a a a a sky130_fd_pr__nfet_01v8\nCw_a a 0 1f\n"
+        text += (extra if cell == "tetrel_pass" else "") + ".ends\n"
+    return text
+
+
 def write_run_folder(folder):
     (folder / "run.sp").write_text(".include parameters_fet_tt.spice\n")
     (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
-    (folder / "cells.spice").write_text(".subckt tetrel_core a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
-                                        ".subckt tetrel_pass a\nXm1 a a a a sky130_fd_pr__pfet_01v8\n.ends\n")
+    (folder / "cells.spice").write_text(leaf_netlist())
     return {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
 
 
@@ -41,7 +54,7 @@ def test_run_without_data_fails(tmp_path):
 def test_wrong_corner_and_ideal_element_fail(tmp_path):
     (tmp_path / "run.sp").write_text(".include parameters_fet_ff.spice\n")
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n")
-    (tmp_path / "cells.spice").write_text(".subckt tetrel_core a\nE1 a 0 a 0 1\n.ends\n.subckt tetrel_pass a\n.ends\n")
+    (tmp_path / "cells.spice").write_text(leaf_netlist("E1 a 0 a 0 1\n"))
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
     result = run(["dc"], env)
     assert result.returncode == 1 and "tt models" in result.stderr
@@ -134,3 +147,37 @@ def test_dc_prints_headroom_and_sink(tmp_path):
     assert figures["vsd_mc_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["va_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["sink_ua"] == pytest.approx(0.003, rel=1e-3)
+
+
+def write_cells(folder, text):
+    (folder / "cells.spice").write_text(text)
+    return folder
+
+
+def test_extracted_leaf_with_parasitics_is_accepted(tmp_path):
+    runcheck.check_transistors(write_cells(tmp_path, leaf_netlist()))
+
+
+@pytest.mark.parametrize("element", ["V1 a 0 1.2", "I1 a 0 1m", "E1 a 0 a 0 1", "G1 a 0 a 0 1m",
+                                     "S1 a 0 a 0 sw", "B1 a 0 v=1", "R1 a 0 1k"])
+def test_extracted_leaf_with_ideal_element_is_refused(tmp_path, element):
+    with pytest.raises(MeasurementError, match="not a kit device"):
+        runcheck.check_transistors(write_cells(tmp_path, leaf_netlist(element + "\n")))
+
+
+def test_schematic_leaf_with_other_capacitor_is_refused(tmp_path):
+    text = ".subckt tetrel_a a\nXm1 a a a a sky130_fd_pr__nfet_01v8\nC1 a 0 1p\n.ends\n"
+    with pytest.raises(MeasurementError, match="not a wire load"):
+        runcheck.check_transistors(write_cells(tmp_path, text), ["tetrel_a"], set())
+
+
+def test_drawn_leaf_given_as_schematic_is_refused(tmp_path):
+    text = ".subckt tetrel_a a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
+    with pytest.raises(MeasurementError, match="as a schematic"):
+        runcheck.check_transistors(write_cells(tmp_path, text), ["tetrel_a"], {"tetrel_a"})
+
+
+def test_missing_leaf_is_refused(tmp_path):
+    text = ".subckt tetrel_a a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
+    with pytest.raises(MeasurementError, match="lacks tetrel_b"):
+        runcheck.check_transistors(write_cells(tmp_path, text), ["tetrel_a", "tetrel_b"], set())
