@@ -14,8 +14,4 @@ XCp PG VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 $ 5.5 pF, holds 10 pF at 10
 
 * dc load at a
 XRa A VSS VSS sky130_fd_pr__res_high_po w=0.69 l=150.16 $ 71 kOhm, dc gain from vout to a near 35
-
-* wire loads
-Cw_x1 X1 VSS 20f
-Cw_x2 X2 VSS 20f
 .ends tetrel_comp
