@@ -23,6 +23,24 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# via stack at a point, from metal n to metal m
+proc stack {x y from to} {
+    set layers {metal1 metal2 metal3 metal4}
+    set vias {via1 via2 via3}
+    for {set i $from} {$i < $to} {incr i} {
+        r [lindex $layers [expr {$i - 1}]] [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
+        v [lindex $vias [expr {$i - 1}]] [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    }
+    r [lindex $layers [expr {$to - 1}]] [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
+}
+
+# via1 on a 0.23 um source or drain stripe
+proc strip {x y} {
+    r metal1 [expr {$x - 26}] [expr {$y - 150}] [expr {$x + 26}] [expr {$y + 150}]
+    v via1 [expr {$x - 26}] [expr {$y - 120}] [expr {$x + 26}] [expr {$y + 120}]
+    r metal2 [expr {$x - 40}] [expr {$y - 150}] [expr {$x + 40}] [expr {$y + 150}]
+}
+
 proc device {name gen args} {
     set inst [magic::gencell sky130::$gen $name {*}$args]
     return $name

@@ -3,17 +3,6 @@
 load tetrel_comp -force
 source layout/draw.tcl
 
-# via stack at a point, from metal n to metal m
-proc stack {x y from to} {
-    set layers {metal1 metal2 metal3 metal4}
-    set vias {via1 via2 via3}
-    for {set i $from} {$i < $to} {incr i} {
-        r [lindex $layers [expr {$i - 1}]] [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
-        v [lindex $vias [expr {$i - 1}]] [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    }
-    r [lindex $layers [expr {$to - 1}]] [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
-}
-
 # mim arrays of 30 um units: columns 6612 apart, rows 6320
 # top plates (metal4) run the full column; they are joined by a strap along one edge
 proc mim {name nx ny cx cy strap} {
