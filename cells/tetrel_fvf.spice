@@ -26,10 +26,4 @@ XMfl PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * shunt crossover; the resistor adds 14 uS there and sets the gain from m8 to the pass device
 XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt with no load; 20 kOhm keeps the start-up sink from starting a light load at ss, -40 C
 
-* wire loads
-Cw_a A VSS 10f
-Cw_a_shift A_SHIFT VSS 5f
-Cw_m M VSS 10f
-Cw_pg PG VSS 20f
-Cw_vset VSET VSS 10f
 .ends tetrel_fvf
