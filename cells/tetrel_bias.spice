@@ -47,14 +47,4 @@ XRP7 pbias_6 pbias_7 VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XRP8 pbias_7 pbias_8 VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XRP9 pbias_8 PBIAS VIN sky130_fd_pr__res_high_po w=0.35 l=60
 XCP PBIAS VIN sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 m=2 $ 2.07 pf in two kit units, load gates add 1 pf
-
-* wire loads
-Cw_core_n core_n VSS 5f
-Cw_core_p core_p VSS 5f
-Cw_core_r core_r VSS 2f
-Cw_copy_n copy_n VSS 2f
-Cw_copy_p copy_p VSS 2f
-Cw_start start VSS 2f
-Cw_NBIAS NBIAS VSS 20f
-Cw_PBIAS PBIAS VSS 20f
 .ends tetrel_bias
