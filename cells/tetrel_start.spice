@@ -68,13 +68,4 @@ XKm K D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKn K K VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the difference
 XKo E K VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 units, 20 uA at most
 
-* wire loads
-Cw_nr NR VSS 5f
-Cw_fbl FBL VSS 5f
-Cw_st ST VSS 5f
-Cw_rate RATE VSS 5f
-Cw_gc GC VSS 5f
-Cw_z Z VSS 5f
-Cw_d D VSS 5f
-Cw_k K VSS 5f
 .ends tetrel_start
