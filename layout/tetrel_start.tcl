@@ -149,7 +149,7 @@ v via1 [expr {$xg - 26}] -2880 [expr {$xg + 26}] -2520
 reach VSS bottom $xg -2520
 set right [expr {$xa + 3717 + 300}]
 
-# mims under the resistors, top plates up through a metal4 tab, bottom plates through a metal3 tab
+# mims under the resistors, both plates up through metal4 tabs to landings clear of the capm
 set channel_low [expr {[lindex [track [lindex $bottom_nets end] bottom] 0] - 500}]
 proc mim {name size cx top_net xt} {
     global channel_low
