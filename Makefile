@@ -1,5 +1,5 @@
 CONFIG := signoff/tetrel.toml
-DRAWN := tetrel_pass tetrel_div
+DRAWN := tetrel_pass tetrel_div tetrel_ea
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= dc

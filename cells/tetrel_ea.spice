@@ -62,19 +62,4 @@ XMBQ PCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * c_set
 XCSET E VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138 $ 250 pf
 
-* wire loads
-Cw_E E VSS 20f
-Cw_INP INP VSS 5f
-Cw_INN INN VSS 5f
-Cw_TAIL TAIL VSS 5f
-Cw_SOURCEP SOURCEP VSS 3f
-Cw_SOURCEN SOURCEN VSS 3f
-Cw_FOLDP FOLDP VSS 5f
-Cw_FOLDN FOLDN VSS 5f
-Cw_MIRROR MIRROR VSS 10f
-Cw_LOADP LOADP VSS 5f
-Cw_LOADN LOADN VSS 5f
-Cw_NSINK NSINK VSS 10f
-Cw_NCAS NCAS VSS 5f
-Cw_PCAS PCAS VSS 5f
 .ends tetrel_ea
