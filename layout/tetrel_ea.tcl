@@ -175,6 +175,7 @@ proc rails {} {
 }
 
 # band 1, vin well: loads ABBA over the cascodes, the tail and the bias replicas
+# the tail stays one 12 um finger as in the schematic: three 4 um fingers carry about 13 % more and raise gm_eff as much
 set b1n {
     {XMLP1 pfet_01v8_lvt 10 5 4 {MIRROR LOADSOURCEP1 LOADP VIN}}
     {XMLN1 pfet_01v8_lvt 10 5 4 {MIRROR LOADSOURCEN1 LOADN VIN}}
@@ -185,7 +186,7 @@ set b1s {
     {XMQP pfet_01v8_lvt 8 2 4 {PCAS LOADP MIRROR VIN}}
     {XMRQ pfet_01v8_lvt 10 2 4 {PCAS PCASSOURCE PCAS VIN}}
     {XMQN pfet_01v8_lvt 8 2 4 {PCAS LOADN E VIN}}
-    {XMT pfet_01v8 6 2 2 {PBIAS VIN TAIL VIN}}
+    {XMT pfet_01v8 12 2 1 {PBIAS VIN TAIL VIN}}
     {XMBG pfet_01v8 4 2 1 {PBIAS VIN NSINK VIN}}
     {XMBC pfet_01v8 4 2 1 {PBIAS VIN NCAS VIN}}
 }
