@@ -14,10 +14,9 @@ il vout 0 pwl(0 0 500u 0 510u {iload})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) @m.xldo.xldo.xcore.xstart.xmss.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
 tran 0.2u 900u uic
 linearize
-let sink = @m.xldo.xldo.xcore.xstart.xmss.msky130_fd_pr__nfet_01v8[id]
-wrdata dc.txt v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) sink
+wrdata dc.txt v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
 .endc
 .end

@@ -6,6 +6,9 @@ vref vref 0 {vref}
 xldo vin vout vout vref 0 tetrel_ldo
 cl vout 0 100p
 
+* gear integration: trapezoidal ringing in the supply current of the extracted capacitances is larger than the settling bound
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,13 +31,13 @@ def dc(folder):
                          ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)"),
                          ("va_v", "v(xldo.xldo.xcore.a)")):
         values[figure] = signals.steady_value(time, column(data, name, path), end - 50e-6, end, flat=2e-3)
-    _, sink = signals.window(time, column(data, "sink", path), end - 50e-6, end)
+    _, sink = signals.window(time, column(data, "v(xldo.xldo.xcore.xstart.ss_deg)", path), end - 50e-6, end)
     print_figure("vout_v", values["vout_v"])
     print_figure("error_pct", 100 * abs(values["vout_v"] - NOMINAL_OUTPUT) / NOMINAL_OUTPUT)
     for figure in ("pg_v", "vset_v", "e_v", "va_v"):
         print_figure(figure, values[figure])
     print_figure("vsd_mc_v", values["vout_v"] - values["va_v"])
-    print_figure("sink_ua", 1e6 * float(np.max(np.abs(sink))))
+    print_figure("sink_uv", 1e6 * float(np.max(np.abs(sink))))
 
 
 def check_operating_point(folder):

@@ -136,9 +136,9 @@ def test_dc_prints_headroom_and_sink(tmp_path):
     env = write_run_folder(tmp_path)
     time = np.linspace(0, 900e-6, 451)
     names = ["time", "v(vout)", "v(xldo.pg)", "v(xldo.xldo.xcore.vset)", "v(xldo.xldo.xcore.e)",
-             "v(xldo.xldo.xcore.a)", "sink"]
+             "v(xldo.xldo.xcore.a)", "v(xldo.xldo.xcore.xstart.ss_deg)"]
     values = [time, np.full_like(time, 1.2), np.full_like(time, 1.1), np.full_like(time, 0.64),
-              np.full_like(time, 0.78), np.full_like(time, 0.9), np.where(time > 840e-6, -3e-9, 1e-6)]
+              np.full_like(time, 0.78), np.full_like(time, 0.9), np.where(time > 840e-6, -3e-6, 1e-3)]
     lines = [" ".join(names)] + [" ".join(f"{column[k]:.9e}" for column in values) for k in range(time.size)]
     (tmp_path / "dc.txt").write_text("\n".join(lines) + "\n")
     result = run(["dc"], env)
@@ -146,7 +146,7 @@ def test_dc_prints_headroom_and_sink(tmp_path):
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     assert figures["vsd_mc_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["va_v"] == pytest.approx(0.9, abs=1e-6)
-    assert figures["sink_ua"] == pytest.approx(0.003, rel=1e-3)
+    assert figures["sink_uv"] == pytest.approx(3, rel=1e-3)
 
 
 def write_cells(folder, text):
