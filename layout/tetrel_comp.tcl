@@ -95,7 +95,8 @@ stack -28500 -20400 2 3
 pin A metal3 -28900 -20800 -28100 -20000
 stack -27000 -20400 2 3
 pin VSS metal3 -27400 -20800 -26600 -20000
-pin VOUT metal3 35000 -9360 36246 -8400
+r metal3 36246 -9360 37100 -8560
+pin VOUT metal3 36700 -9360 37100 -8960
 
 finish tetrel_comp
 quit -noprompt

@@ -34,12 +34,15 @@ r metal2 [expr {[bar 2] - 59}] -6430 [expr {[bar 4] + 59}] -6310
 v via1 [expr {[bar 2] - 30}] -6420 [expr {[bar 2] + 30}] -6320
 v via1 [expr {[bar 4] - 30}] -6420 [expr {[bar 4] + 30}] -6320
 
-# ports up in metal2
-foreach {name i} {SNS 1 FB 2 VSS 4} {
+# ports up in metal2, spread out in metal3
+foreach {name i x2 y2} {SNS 1 -1000 7000 FB 2 -117 7600 VSS 4 900 7000} {
     set x [bar $i]
     v via1 [expr {$x - 30}] 6420 [expr {$x + 30}] 6580
-    r metal2 [expr {$x - 50}] 6410 [expr {$x + 50}] 7100
-    pin $name metal2 [expr {$x - 50}] 6900 [expr {$x + 50}] 7100
+    r metal2 [expr {$x - 50}] 6410 [expr {$x + 50}] 7000
+    stack $x 6920 2 3
+    r metal3 [expr {min($x, $x2) - 80}] 6840 [expr {max($x, $x2) + 80}] 7000
+    r metal3 [expr {$x2 - 80}] 6840 [expr {$x2 + 80}] $y2
+    pin $name metal3 [expr {$x2 - 200}] $y2 [expr {$x2 + 200}] [expr {$y2 + 400}]
 }
 
 finish tetrel_div

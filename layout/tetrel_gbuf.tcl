@@ -17,8 +17,9 @@ r metal2 -761 -80 651 80
 r metal1 1052 -300 1120 300
 r metal1 -524 -1150 434 -1050
 stack 0 -1100 1 3
-r metal3 -200 -2700 200 -1100
-pin VSS metal3 -200 -2700 200 -2300
+r metal3 -80 -1200 1700 -1000
+r metal3 1300 -1200 1700 2700
+pin VSS metal3 1300 2300 1700 2700
 
 # gates: e on the follower, nbias on the sink
 r metal1 -886 1032 -714 1400
