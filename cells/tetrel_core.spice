@@ -1,5 +1,11 @@
 * tetrel_core
-* the leaves (tetrel_bias, tetrel_ea, tetrel_gbuf, tetrel_fvf, tetrel_start, tetrel_comp, tetrel_div) are read beside this file
+.include tetrel_bias.spice
+.include tetrel_ea.spice
+.include tetrel_gbuf.spice
+.include tetrel_fvf.spice
+.include tetrel_start.spice
+.include tetrel_comp.spice
+.include tetrel_div.spice
 
 .subckt tetrel_core VIN VOUT SNS VREF VSS PG_DRV A_SHIFT GM5 SM5
 xbias VIN VSS NBIAS PBIAS tetrel_bias

@@ -1,6 +1,7 @@
 * tetrel_ldo
-* the leaves, tetrel_pass among them, are read beside this file
+* the leaves come from their own files; signoff puts the drawn ones in their place
 .include tetrel_core.spice
+.include tetrel_pass.spice
 
 * pass gate, m5 gate and m5 source split for the loop probes
 .subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
