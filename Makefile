@@ -5,6 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 
 .PHONY: all test check sim pending block crossings layout blocks
 
@@ -21,15 +22,21 @@ check: test layout
 	$(MAKE) blocks
 	signoff run $(CONFIG)
 
-# every drawn leaf from its script; magic runs from the project's root
-layout: $(DRAWN:%=build/layout/%.gds)
+# every drawn leaf from its script, then the top cell that joins them; magic runs from the project's root
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/tetrel_ldo.gds
+
+build/layout/tetrel_ldo.gds: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< </dev/null
 
-# drc, lvs, extraction and the block's own row, one configuration a drawn leaf
+# drc, lvs, extraction and the own row of each drawn leaf and of the top cell
 blocks: layout
-	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+	@status=0; for cell in $(DRAWN) tetrel_ldo; do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# the datasheet's picture of the assembled layout
+doc/layout.png: build/layout/tetrel_ldo.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
