@@ -195,8 +195,13 @@ scripts and the run folders of a clean-clone CI run. F1 to F10 are its findings.
    * - F5
      - The transistor check in the post scripts refuses every extracted netlist
      - medium
-     - Not built: belongs to the drawing stage
-     - listed as pending (layout)
+     - The leaves are the blocks, read from signoff/tetrel.toml by meas/runcheck.py in the same
+       commit. A drawn leaf must come as Magic's extraction and may hold parasitic capacitors and
+       its substrate ties; a schematic leaf holds kit devices and Cw_ wire loads only. Ideal
+       sources, switches, controlled sources and other resistors are refused in both
+     - tests/test_post.py: an extracted leaf with parasitics is accepted; V, I, E, G, S, B and R
+       elements are refused in it; a drawn leaf given as a schematic and a missing leaf are
+       refused; every signoff run since commit 20ecf70 passed the check on the drawn leaves
    * - F6
      - Undershoot with little margin at every corner (70.8 mV at ff_hot)
      - medium

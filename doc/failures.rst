@@ -317,3 +317,113 @@ Cause: not analysed. The high resistor corner raises the ladder resistors and th
 resistor together, and the slow transistors at 105 C lower the drive's speed at 0.5 mA.
 
 Fix: none yet, listed as unmet.
+
+Guard-ring vias at the ring's corners
+-------------------------------------
+
+The first divider layout (guard ring with via coverage on all four sides) gave mcon spacing
+(ct.2) and metal1 width (m1.1) errors at the four corners of the generator's ring.
+
+Cause: the generator's corner vias of the top and bottom sides sit too close to those of the
+left and right sides.
+
+Fix: via coverage on the left and right sides only (viagl, viagr); every drawn ring is tied
+through those sides.
+
+Via1 on a 0.23 um stripe
+------------------------
+
+The gate buffer (metal1 spacing, 23 errors), the error amplifier (via.5a, 1,482 errors) and the
+bias (via.5a, via.4a) failed DRC where a via1 sat on a source or drain stripe, a resistor head or a
+ring side.
+
+Cause: the generator's metal1 stripes are 0.23 um wide, less than a via1 with its enclosure, and
+a wide via pad came within 0.14 um of the ring.
+
+Fix: the metal1 under each via1 is widened locally to 0.26 um and runs 0.03 um past the via box
+(the strip helper in layout/draw.tcl and a tap helper in the bias script).
+
+MIM arrays joined only within a column
+--------------------------------------
+
+LVS of the compensation at its first layout found 5 capacitors and 9 nets against 3 and 6, and
+its bench ran from the transient fallback with a floating bottom plate (net_84_8_n113_m3). A 3 by
+2 test array in the error amplifier extracted as three separate pairs.
+
+Cause: the generator joins the units of one column only, a single row (ny 1) not at all, and with
+bconnect 0 not even the bottom plates of a column.
+
+Fix: a metal4 strap along one edge of every array touches the top plates of all its columns, and
+the bottom plates lie on one metal3 sheet (compensation, FVF) or on metal4 edge bars (error
+amplifier). The Miller capacitor is one column of three units.
+
+Metal3 near a MIM capacitor
+---------------------------
+
+DRC of the compensation, the bias and the start-up cell reported capm.11 (1.34 um from capm to
+unrelated metal3) and capm.2b_a (1.2 um from the bottom plate to other metal3) at via landings and
+pins beside the arrays. In the compensation the first PG pin overlapped the VOUT sheet and LVS
+found PG and VOUT shorted.
+
+Cause: the landings of the top-plate nets were placed at the arrays' edges.
+
+Fix: the landings moved 1.5 um or more away, at the end of metal4 taps, and the PG pin lies below
+its strap, clear of the sheet.
+
+Tail of the error amplifier split into fingers
+----------------------------------------------
+
+Drawn as 2 fingers of 6/2 the extracted amplifier had a gm_eff 5 % high (14.70 uS against
+13.99 uS) and 2 dB more gain, and as 3 fingers of 4/2 (the three PBIAS units of the note) 13 %
+high (15.84 uS).
+
+Cause: a narrow finger carries more current per width than the schematic's single 12 um device,
+so the tail current rises.
+
+Fix: the tail is drawn as one 12 um finger, and the extracted and schematic gains agree within
+0.01 dB (signoff run of signoff/tetrel_ea.toml).
+
+Quiescent current refused as unsettled on the extracted leaves
+--------------------------------------------------------------
+
+signoff run at commit 69b63a8 with five drawn leaves: the quiescent post script refused its
+figure (moves 1.29 uA over the last 50 us, allowed 1 uA).
+
+Cause: with trapezoidal integration the supply current of the extracted capacitances alternates
+by 0.1 uA from step to step, and the last point of the transient jumps by 1.2 uA.
+
+Fix: the quiescent bench integrates with gear; it then settles at 99.8 uA at tt.
+
+Device probe of the start-up sink in the extracted netlist
+----------------------------------------------------------
+
+Once the start-up cell was drawn, every dc run failed on a missing device,
+@m.xldo.xldo.xcore.xstart.xmss.msky130_fd_pr__nfet_01v8[id].
+
+Cause: extraction renumbers the devices and keeps only the net names.
+
+Fix: the dc bench reads the voltage across the sink's 0.53 kOhm degeneration (SS_DEG), and the own
+row startup_sink_off bounds it at 53 uV, which is 0.1 uA.
+
+Metal2 short between two columns of the start-up cell
+-----------------------------------------------------
+
+A column of XCl's VOUT landing came within 0.3 um of XRl's FBL column in the first start-up
+layout, and LVS found FBL and VOUT shorted.
+
+Cause: the capacitor was placed over the resistor array's end bars.
+
+Fix: XCl moved so that its columns clear bars 24 and 43.
+
+Two pins of one net beside each other at the top level
+------------------------------------------------------
+
+DRC of the first assembled top found a via4 spacing error at the FVF's VOUT and SM5 pins, 1.2 um
+apart, and metal4 spacing errors of 0.1 um between the landings on the bias's NBIAS and PBIAS pins
+and the capacitor taps above them.
+
+Cause: each pin had its own vertical and via4 onto the line, and the landings stopped short of the
+taps of the same nets.
+
+Fix: SM5 joins VOUT in metal4 beside the pins, with one vertical, and the landings on the bias
+pins overlap the taps.

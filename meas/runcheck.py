@@ -36,6 +36,11 @@ def check_corner(folder):
 def leaves(config=CONFIG):
     """The leaves of the configuration, and those of them that are drawn."""
     data = tomllib.loads(Path(config).read_text())
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        part = tomllib.loads(Path(path).read_text())
+        data.setdefault("library", {}).update(part.get("library", {}))
+        data.setdefault("cell", []).extend(part.get("cell", []))
     library = data.get("library", {})
     cells = list(library.get("cells", []))
     drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout", library.get("layout"))}

@@ -15,7 +15,7 @@ transistor level on the kit's devices.
  divider (1/2) <-- SNS                                    |                 |
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                      A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
-                     RC ladder: A to VOUT, Cp: PG to VOUT, 20k: PG to VIN   VOUT -- load
+                     RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
                      start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
@@ -30,21 +30,61 @@ transistor level on the kit's devices.
 | VREF | 0.6 V reference input (a bench source) |
 | VSS | ground |
 
-`cells/tetrel_ldo.spice` holds no devices. It wires the two leaves, `tetrel_core` and
-`tetrel_pass`, in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG), shifted drive node
-(A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, and
-`tetrel_ldo` joins them.
+`cells/tetrel_ldo.spice` holds no devices. It wires `tetrel_core` (the blocks other than the
+pass device) and `tetrel_pass` in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG), shifted drive
+node (A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, and
+`tetrel_ldo` joins them. The blocks are the leaves of `signoff/tetrel.toml`. Each is drawn, so
+every row simulates its extracted netlist (capacitance only).
 
-| Block | File |
-|---|---|
-| error amplifier | cells/tetrel_ea.spice |
-| gate buffer | cells/tetrel_gbuf.spice |
-| FVF control and gate drive | cells/tetrel_fvf.spice |
-| start-up sink and E clamp | cells/tetrel_start.spice |
-| compensation | cells/tetrel_comp.spice |
-| bias | cells/tetrel_bias.spice |
-| divider | cells/tetrel_div.spice |
-| pass device | cells/tetrel_pass.spice |
+| Block | Schematic | Layout | Own configuration |
+|---|---|---|---|
+| error amplifier and C_SET | cells/tetrel_ea.spice | layout/tetrel_ea.tcl | signoff/tetrel_ea.toml |
+| gate buffer | cells/tetrel_gbuf.spice | layout/tetrel_gbuf.tcl | signoff/tetrel_gbuf.toml |
+| FVF control and gate drive | cells/tetrel_fvf.spice | layout/tetrel_fvf.tcl | signoff/tetrel_fvf.toml |
+| start-up sink and E clamp | cells/tetrel_start.spice | layout/tetrel_start.tcl | signoff/tetrel_start.toml |
+| compensation | cells/tetrel_comp.spice | layout/tetrel_comp.tcl | signoff/tetrel_comp.toml |
+| bias | cells/tetrel_bias.spice | layout/tetrel_bias.tcl | signoff/tetrel_bias.toml |
+| divider | cells/tetrel_div.spice | layout/tetrel_div.tcl | signoff/tetrel_div.toml |
+| pass device | cells/tetrel_pass.spice | layout/tetrel_pass.tcl | signoff/tetrel_pass.toml |
+| assembled regulator | cells/tetrel_ldo.spice | layout/tetrel_ldo.tcl | signoff/tetrel_ldo.toml |
+
+## Layout
+
+Each layout script places the kit's device generators with `magic::gencell` and draws its own
+straps, using the small helpers of layout/draw.tcl. The pass device is three rows of 10/0.15
+fingers with the two replica fingers sharing one drain strip at the centre of the middle row,
+gates strapped above and below every row, and VOUT taken from a centre bus. The error
+amplifier's pair is a cross-quad with four dummies in its own well on TAIL, its loads and
+sinks are common centroid, and C_SET lies at its west end. The divider's units are interleaved
+between two dummies, the beta multiplier's unit sits in the middle of its four ratio devices
+between dummies, and the compensation's ladder and Miller capacitors share one VOUT bottom-plate
+sheet. The top cell places the eight leaves around one channel, in which every net has a metal5
+line and metal4 verticals drop onto each leaf pin, with C_SET and the ladder more than 300 um
+west of the pass array.
+
+![assembled layout](doc/layout.png)
+
+Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and one
+row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
+layout:
+
+| Cell | Area | Wiring | Row | Worst | Limit |
+|---|---|---|---|---|---|
+| tetrel_pass | 468 um2 | 222 fF | drop at 10 mA, gate at 0.3 V | 0.198 V (ss_cold) | 0.42 V or less |
+| tetrel_div | 855 um2 | 7 fF | ratio error, 30 mismatch samples | 0.36 % | within 0.5 % |
+| tetrel_comp | 122,521 um2 | 7.9 pF | ladder capacitance at 1 kHz | 130 pF to 163 pF | 110 pF to 170 pF |
+| tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
+| tetrel_fvf | 6,980 um2 | 456 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
+| tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
+| tetrel_start | 26,229 um2 | 938 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
+| tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
+| tetrel_ldo | 859,416 um2 | 24.1 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
+
+The top cell's area is its bounding box. Magic writes the kit's low-tap-density marker over the
+top cell's interior (its bounding box less 250 um), so the top cell's DRC checks latch-up tap
+distance at 15 um there; every leaf passes the 6 um rule on its own. The fault pass_strap_gap
+(tests/faults/pass_strap_gap.patch, a VOUT strap that misses one drain strip) is caught by the
+pass array's LVS.
 
 ## Results
 
@@ -84,7 +124,7 @@ doc/crossings.rst.
 
 ## Running
 
-Tetrel needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
+Tetrel needs ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
 pytest, and `signoff`, the project's sign-off command, which runs every bench at every
 corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off.
@@ -96,6 +136,9 @@ from `signoff run` is signed off.
 `make test` runs the measurement tests alone, and `make block DECK=ea_gm.sp CORNER=tt` runs one
 block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make check`.
+
+`make layout` builds every GDS into build/layout, `make blocks` runs the own configurations, and
+`make doc/layout.png` renders the assembled layout with KLayout's Python module (`$PYTHON_EXE`).
 
 `make crossings` runs the corner crossings that CI leaves out and rewrites doc/crossings.rst
 (about six minutes, and a non-zero exit when a run fails or misses a limit).
