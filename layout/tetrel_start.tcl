@@ -1,42 +1,71 @@
-# tetrel_start: one row of devices between two metal3 channels, gates up and sources and drains down
-# the long resistors are one array of 25 um bars joined in series, the mims sit under it
-# spines on the left join a net's tracks in both channels and carry the ports to the edges
+# tetrel_start: two rows of devices around a shared middle channel, mims and the lead resistor above,
+# the bias detector resistor below, port spines on the west side
+# the comparator's output and every other high-impedance net stays in one short stretch of a channel
 
 load tetrel_start -force
 source layout/draw.tcl
 
-# channels
-set top_nets {NBIAS NR ST FBL VREF ST_D PBIAS RATE STB GC GM Z VSET D K}
-set bottom_nets {VSS VIN VOUT PG SS_DEG NR VSET ST ST_TAIL ST_FAST ST_D RATE STB BSRC BST E GC GM Z KREF D K FB FBL}
-set row_half 3024
-set top_base [expr {$row_half + 300}]
-set bottom_base [expr {-$row_half - 300}]
+# channels, nearest the rows first
+# names with a suffix are a second track of the same net, for one row only
+set channel(low) {NR ST_TAIL ST_FAST SS_DEG PG STB K D E PBIAS VOUT VIN VSS}
+set channel(mid) {NBIAS VSET KREF K D VSS:a VIN:a ST ST_TAIL ST_FAST STB PBIAS VSS:b VIN:b RATE ST_D GC GM Z VOUT}
+set channel(high) {RATE FBL NBIAS PBIAS VREF ST_D GC GM Z BSRC BST E VIN VOUT FB VSS}
 
-proc track {net side} {
-    global top_nets bottom_nets top_base bottom_base
-    if {$side eq "top"} {
-        set y [expr {$top_base + [lsearch -exact $top_nets $net] * 160}]
-        return [list $y [expr {$y + 80}]]
+set row_half 1250
+set gap 250
+set row(a) 0
+set base(low) [expr {-$row_half - $gap}]
+set base(mid) [expr {$row_half + $gap}]
+set row(b) [expr {$base(mid) + [llength $channel(mid)] * 160 - 80 + $gap + $row_half}]
+set base(high) [expr {$row(b) + $row_half + $gap}]
+set high_top [expr {$base(high) + [llength $channel(high)] * 160 - 80}]
+set low_bottom [expr {$base(low) - [llength $channel(low)] * 160 + 80}]
+
+proc track {ch key} {
+    global channel base
+    set i [lsearch -exact $channel($ch) $key]
+    if {$i < 0} { error "no track $key in $ch" }
+    if {$ch eq "low"} {
+        set y [expr {$base(low) - $i * 160}]
+        return [list [expr {$y - 80}] $y]
     }
-    set y [expr {$bottom_base - [lsearch -exact $bottom_nets $net] * 160}]
-    return [list [expr {$y - 80}] $y]
+    set y [expr {$base($ch) + $i * 160}]
+    return [list $y [expr {$y + 80}]]
 }
 
-# a metal2 line from y to the net's track, with its via2
-proc reach {net side x y} {
-    global users
-    lassign [track $net $side] t1 t2
-    if {$side eq "top"} {
-        r metal2 [expr {$x - 40}] $y [expr {$x + 40}] $t2
-    } else {
-        r metal2 [expr {$x - 40}] $t1 [expr {$x + 40}] $y
-    }
+# the track a row uses for a net
+proc lane {ch net rowname} {
+    global channel
+    if {[lsearch -exact $channel($ch) $net:$rowname] >= 0} { return $net:$rowname }
+    return $net
+}
+
+# metal2 from y to the net's track, with its via2
+proc vert {ch key x y} {
+    global users verticals
+    lassign [track $ch $key] t1 t2
+    set y1 [expr {min($y, $t1)}]
+    set y2 [expr {max($y, $t2)}]
+    r metal2 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
     v via2 [expr {$x - 40}] $t1 [expr {$x + 40}] $t2
-    lappend users($net,$side) $x
+    lappend users($ch,$key) $x
+    lappend verticals [list [lindex [split $key :] 0] $x $y1 $y2]
 }
 
-# mos: gencell, strips down to source and drain tracks, gate strap up, ring down to the body
-proc mos {name gen w l nf x source drain gate body} {
+# a net carried across a row between its two channels
+proc cross {net x ch1 ch2} {
+    lassign [track $ch1 $net] a1 a2
+    vert $ch2 $net $x $a1
+    v via2 [expr {$x - 40}] $a1 [expr {$x + 40}] $a2
+    global users
+    lappend users($ch1,$net) $x
+}
+
+# mos in a row: strips to the channel on the strip side, gate strap to the other side
+# side 1 has the strips below, side -1 is the device turned upside down
+proc mos {name gen w l nf side source drain gate body {joins {}}} {
+    global x row rowname
+    set cy $row($rowname)
     set L [expr {round($l * 200)}]
     set W [expr {round($w * 200)}]
     set pitch [expr {$L + 58}]
@@ -50,171 +79,234 @@ proc mos {name gen w l nf x source drain gate body} {
     set half [expr {$nf * $pitch / 2 + $ro}]
     set cx [expr {$x + $half + 70}]
     device $name sky130_fd_pr__$gen w $w l $l nf $nf guard 1 topc 1 botc 0 viagl 100 viagr 100
-    place $name $cx 0
-
-    set low [expr {-$W / 2 + $dy}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$cx + ($i * 2 - $nf) * $pitch / 2}]
-        v via1 [expr {$xs - 26}] $low [expr {$xs + 26}] [expr {$low + 70}]
-        reach [expr {$i % 2 ? $drain : $source}] bottom $xs [expr {$low + 70}]
+    if {$side < 0} {
+        select cell $name
+        upsidedown
+        select clear
+    }
+    place $name $cx $cy
+    if {$rowname eq "a"} {
+        lassign {low mid} below above
+    } else {
+        lassign {mid high} below above
+    }
+    if {$side > 0} {
+        lassign [list $below $above] strip_ch gate_ch
+    } else {
+        lassign [list $above $below] strip_ch gate_ch
     }
 
+    # strips and ring
+    set low [expr {-$W / 2 + $dy}]
+    set ya [expr {$cy + $side * $low}]
+    set yb [expr {$cy + $side * ($low + 70)}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i * 2 - $nf) * $pitch / 2}]
+        v via1 [expr {$xs - 26}] [expr {min($ya, $yb)}] [expr {$xs + 26}] [expr {max($ya, $yb)}]
+        set net [expr {$i % 2 ? $drain : $source}]
+        vert $strip_ch [lane $strip_ch $net $rowname] $xs $yb
+    }
+    set xr [expr {$cx - $half}]
+    v via1 [expr {$xr - 26}] [expr {min($ya, $yb)}] [expr {$xr + 26}] [expr {max($ya, $yb)}]
+    vert $strip_ch [lane $strip_ch $body $rowname] $xr $yb
+
+    # gate strap
     set pad [expr {$W / 2 + $dy + $g1}]
     set left [expr {$cx - ($nf - 1) * $pitch / 2 - $L / 2 + 4}]
-    r metal1 $left $pad [expr {2 * $cx - $left}] [expr {$pad + 46}]
-    v via1 [expr {$cx - 32}] $pad [expr {$cx + 32}] [expr {$pad + 52}]
-    reach $gate top $cx [expr {$pad + 52}]
+    set p1 [expr {$cy + $side * $pad}]
+    set p2 [expr {$cy + $side * ($pad + 46)}]
+    set p3 [expr {$cy + $side * ($pad + 52)}]
+    r metal1 $left [expr {min($p1, $p2)}] [expr {2 * $cx - $left}] [expr {max($p1, $p2)}]
+    v via1 [expr {$cx - 32}] [expr {min($p1, $p3)}] [expr {$cx + 32}] [expr {max($p1, $p3)}]
+    vert $gate_ch [lane $gate_ch $gate $rowname] $cx $p3
 
-    set xr [expr {$cx - $half}]
-    v via1 [expr {$xr - 26}] $low [expr {$xr + 26}] [expr {$low + 70}]
-    reach $body bottom $xr [expr {$low + 70}]
-    return [expr {$x + 2 * ($half + 70) + 300}]
+    # joins in the gap to the east
+    set g [expr {$x + 2 * ($half + 70)}]
+    set k 0
+    foreach net $joins {
+        cross $net [expr {$g + 150 + 200 * $k}] $below $above
+        incr k
+    }
+    set x [expr {$g + 300 + 200 * $k}]
 }
 
-# spine region, ports first
-set top_pins {VREF NBIAS PBIAS VSET FB}
-set bottom_pins {VIN VOUT PG E VSS}
-set internal {NR ST FBL ST_D RATE STB GC GM Z D K}
-set x 300
-foreach net [concat $top_pins $bottom_pins] {
-    set spine($net) [expr {$x + 200}]
-    incr x 480
+proc span {gen l nf joins} {
+    set pitch [expr {round($l * 200) + 58}]
+    set ro [expr {[string match *nvt* $gen] ? 134 : 114}]
+    expr {2 * ($nf * $pitch / 2 + $ro + 70) + 300 + 200 * $joins}
 }
-foreach net $internal {
-    set spine($net) [expr {$x + 40}]
-    incr x 160
-}
+
+# row b, comparator and rate limit to the west, boost replicas to the east
+set rowname b
+set x 0
+mos xrq pfet_01v8 1 4 1 -1 VIN RATE PBIAS VIN
+mos xrn nfet_01v8 2 1 1 1 VSS RATE RATE VSS RATE
+mos xsr nfet_01v8 1 2 1 1 VSS ST RATE VSS
+mos xsm pfet_01v8 2 1 1 1 VIN ST ST_D VIN
+mos xsl pfet_01v8 2 1 1 1 VIN ST_D ST_D VIN ST_D
+mos xsb nfet_01v8_lvt 1 1 1 1 ST_TAIL ST_D VREF VSS
+set xsa_x $x
+mos xsa nfet_01v8_lvt 1 1 4 1 ST_TAIL ST FBL VSS
+set xsa_gate [expr {($xsa_x + $x - 300) / 2}]
+mos xst nfet_01v8 1 4 1 1 VSS ST_TAIL NBIAS VSS
+mos xsf nfet_01v8 5 2 2 1 VSS ST_FAST NBIAS VSS
+set left_b $x
 set x [expr {$x + 400}]
+mos xbs pfet_01v8 10 2 4 -1 VIN BSRC PBIAS VIN
+mos xbw pfet_01v8 4 0.5 1 -1 BSRC BST STB VIN
+mos xbn nfet_03v3_nvt 5 0.9 2 -1 E BST GC VSS
+mos xgs pfet_01v8 4 2 1 1 VIN GC PBIAS VIN
+mos xg1 nfet_03v3_nvt 2 0.9 1 1 GM GC GC VSS GC
+mos xg2 nfet_03v3_nvt 2 0.9 1 1 Z GM GM VSS GM
+mos xzs nfet_01v8 4 2 1 1 VSS Z NBIAS VSS
+set xrc_x $x
+mos xrc pfet_01v8_lvt 4 1 1 1 VOUT Z Z VOUT Z
+set right $x
 
-# row, the hot sink at the far end from the clamp copy
-set x [mos xmss nfet_01v8 5 0.5 4 $x SS_DEG PG ST VSS]
+# row a, bias detector and the comparator's loads to the west, clamp to the east under the boost
+set rowname a
+set x 0
+mos xrv nfet_01v8 2 1 1 -1 VSS VSET NR VSS
+mos xrd nfet_01v8 4 2 2 1 VSS NR NBIAS VSS
+mos xsx nfet_01v8 1 0.5 1 -1 VSS ST NR VSS
+mos xmss nfet_01v8 5 0.5 4 1 SS_DEG PG ST VSS
+
+# sink degeneration, its far head strapped to the ring
 set cx [expr {$x + 470}]
 device xrss sky130_fd_pr__res_high_po_2p85 w 2.85 l 3.35 guard 1 viagl 100 viagr 100
 place xrss $cx 0
 r metal1 [expr {$cx - 398}] 400 [expr {$cx - 281}] 700
 v via1 [expr {$cx - 26}] -700 [expr {$cx + 26}] -400
-reach SS_DEG bottom $cx -400
+vert low SS_DEG $cx -400
 v via1 [expr {$cx - 424}] -700 [expr {$cx - 372}] -400
-reach VSS bottom [expr {$cx - 398}] -400
+vert low VSS [expr {$cx - 398}] -400
 set x [expr {$cx + 470 + 300}]
 
-set x [mos xsx nfet_01v8 1 0.5 1 $x VSS ST NR VSS]
-set x [mos xrv nfet_01v8 2 1 1 $x VSS VSET NR VSS]
-set x [mos xrd nfet_01v8 4 2 2 $x VSS NR NBIAS VSS]
-set x [mos xst nfet_01v8 1 4 1 $x VSS ST_TAIL NBIAS VSS]
-set x [mos xsf nfet_01v8 5 2 2 $x VSS ST_FAST NBIAS VSS]
-set x [mos xsg nfet_01v8 1 0.5 1 $x ST_FAST ST_TAIL ST VSS]
-set x [mos xsa nfet_01v8_lvt 1 1 4 $x ST_TAIL ST FBL VSS]
-set x [mos xsb nfet_01v8_lvt 1 1 1 $x ST_TAIL ST_D VREF VSS]
-set x [mos xsl pfet_01v8 2 1 1 $x VIN ST_D ST_D VIN]
-set x [mos xsm pfet_01v8 2 1 1 $x VIN ST ST_D VIN]
-set x [mos xsr nfet_01v8 1 2 1 $x VSS ST RATE VSS]
-set x [mos xrn nfet_01v8 2 1 1 $x VSS RATE RATE VSS]
-set x [mos xrq pfet_01v8 1 4 1 $x VIN RATE PBIAS VIN]
-set x [mos xip pfet_01v8 1 4 1 $x VIN STB ST VIN]
-set x [mos xin nfet_01v8 2 0.5 1 $x VSS STB ST VSS]
-set x [mos xbs pfet_01v8 10 2 4 $x VIN BSRC PBIAS VIN]
-set x [mos xbw pfet_01v8 4 0.5 1 $x BSRC BST STB VIN]
-set x [mos xbn nfet_03v3_nvt 5 0.9 2 $x E BST GC VSS]
-set x [mos xgs pfet_01v8 4 2 1 $x VIN GC PBIAS VIN]
-set x [mos xg1 nfet_03v3_nvt 2 0.9 1 $x GM GC GC VSS]
-set x [mos xg2 nfet_03v3_nvt 2 0.9 1 $x Z GM GM VSS]
-set x [mos xzs nfet_01v8 4 2 1 $x VSS Z NBIAS VSS]
-set x [mos xkr pfet_01v8 4 2 1 $x VIN KREF PBIAS VIN]
-set x [mos xkw pfet_01v8 1 0.5 1 $x KREF K STB VIN]
-set x [mos xkd nfet_01v8 2 2 1 $x VSS D D VSS]
-set x [mos xkm nfet_01v8 2 2 1 $x VSS K D VSS]
-set x [mos xkn nfet_01v8 2 2 1 $x VSS K K VSS]
-set x [mos xko nfet_01v8 10 2 4 $x VSS E K VSS]
-set x [mos xrc pfet_01v8_lvt 4 1 1 $x VOUT Z Z VOUT]
-set x [mos xkc pfet_01v8_lvt 4 1 1 $x VOUT D VSET VOUT]
+mos xsg nfet_01v8 1 0.5 1 1 ST_FAST ST_TAIL ST VSS {ST_TAIL ST_FAST}
+mos xin nfet_01v8 2 0.5 1 1 VSS STB ST VSS
+mos xip pfet_01v8 1 4 1 1 VIN STB ST VIN STB
 
-# long resistors, xru on bars 0 to 23 and xrl on bars 24 to 43
-set xa [expr {$x + 3800}]
-device rlong sky130_fd_pr__res_high_po_0p35 w 0.35 l 25 nx 44 guard 1 viagl 100 viagr 100
-place rlong $xa 0
-proc bar {i} { global xa; expr {$xa + round(($i - 21.5) * 166)} }
-foreach {first last} {0 23 24 43} {
-    for {set i $first} {$i < $last} {incr i} {
-        set y [expr {($i - $first) % 2 ? -2800 : 2600}]
-        r metal1 [expr {[bar $i] - 25}] $y [expr {[bar [expr {$i + 1}]] + 25}] [expr {$y + 200}]
+# the clamp ends under xrc so that xkc sits beside it
+set clamp 0
+foreach {gen l nf joins} {pfet_01v8 2 1 0 pfet_01v8 0.5 1 0 nfet_01v8 2 4 0 nfet_01v8 2 1 1 nfet_01v8 2 1 0 nfet_01v8 2 1 1} {
+    incr clamp [span $gen $l $nf $joins]
+}
+set x [expr {max($x + 400, $xrc_x - $clamp)}]
+mos xkr pfet_01v8 4 2 1 -1 VIN KREF PBIAS VIN
+mos xkw pfet_01v8 1 0.5 1 -1 KREF K STB VIN
+mos xko nfet_01v8 10 2 4 1 VSS E K VSS
+mos xkn nfet_01v8 2 2 1 1 VSS K K VSS K
+mos xkm nfet_01v8 2 2 1 -1 VSS K D VSS
+mos xkd nfet_01v8 2 2 1 1 VSS D D VSS D
+mos xkc pfet_01v8_lvt 4 1 1 1 VOUT D VSET VOUT
+set right [expr {max($right, $x)}]
+
+# series resistors of 25 um bars; ends on the channel side, side 1 for a channel below
+proc bars {name nx cx cy side first last} {
+    device $name sky130_fd_pr__res_high_po_0p35 w 0.35 l 25 nx $nx guard 1 viagl 100 viagr 100
+    place $name $cx $cy
+    set ch [expr {$side > 0 ? "high" : "low"}]
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set y [expr {$cy + $side * ($i % 2 ? -2700 : 2700)}]
+        r metal1 [expr {[bar $cx $nx $i] - 25}] [expr {$y - 100}] [expr {[bar $cx $nx [expr {$i + 1}]] + 25}] [expr {$y + 100}]
+    }
+    set ya [expr {$cy - $side * 2880}]
+    set yb [expr {$cy - $side * 2520}]
+    set xg [expr {$cx - round(($nx - 1) * 83) - 148}]
+    foreach {xe net} [list [bar $cx $nx 0] $first [bar $cx $nx [expr {$nx - 1}]] $last $xg VSS] {
+        v via1 [expr {$xe - 26}] [expr {min($ya, $yb)}] [expr {$xe + 26}] [expr {max($ya, $yb)}]
+        vert $ch $net $xe $yb
     }
 }
-foreach {i net} {0 VIN 23 NR 24 FB 43 FBL} {
-    v via1 [expr {[bar $i] - 26}] -2880 [expr {[bar $i] + 26}] -2520
-    reach $net bottom [bar $i] -2520
-}
-set xg [expr {$xa - 3717}]
-v via1 [expr {$xg - 26}] -2880 [expr {$xg + 26}] -2520
-reach VSS bottom $xg -2520
-set right [expr {$xa + 3717 + 300}]
+proc bar {cx nx i} { expr {$cx + round(($i - ($nx - 1) / 2.0) * 166)} }
 
-# mims under the resistors, both plates up through metal4 tabs to landings clear of the capm
-set channel_low [expr {[lindex [track [lindex $bottom_nets end] bottom] 0] - 500}]
+# xru below the bias detector
+set ru_cy [expr {$low_bottom - 300 - 3082}]
+bars xru 24 3477 $ru_cy -1 NR VIN
+
+# xrl above xsa, fb to the west and fbl at its east end
+set rl_cy [expr {$high_top + 300 + 3082}]
+set rl_cx [expr {$xsa_gate - 1577}]
+bars xrl 20 $rl_cx $rl_cy 1 FB FBL
+
+# mims above the channel, both plates down through metal4 tabs to landings clear of the capm
 proc mim {name size cx top_net xt} {
-    global channel_low
+    global high_top
     set half [expr {round($size * 100) + 40}]
-    set cy [expr {$channel_low - 400 - $half}]
+    set edge [expr {$high_top + 720}]
+    set cy [expr {$edge + $half}]
     device $name sky130_fd_pr__cap_mim_m3_1 w $size l $size
     place $name $cx $cy
-    set edge [expr {$cy + $half}]
-
-    # the landing keeps 1.34 um from the capm
-    r metal4 [expr {$xt - 100}] [expr {$edge - 200}] [expr {$xt + 100}] [expr {$edge + 520}]
-    r metal3 [expr {$xt - 100}] [expr {$edge + 320}] [expr {$xt + 100}] [expr {$edge + 520}]
-    v via3 [expr {$xt - 70}] [expr {$edge + 350}] [expr {$xt + 70}] [expr {$edge + 490}]
-    v via2 [expr {$xt - 40}] [expr {$edge + 380}] [expr {$xt + 40}] [expr {$edge + 460}]
-    reach $top_net bottom $xt [expr {$edge + 380}]
-
-    # the bottom plate only through the generator's metal4 strip: metal3 near the capm is refused
     set xb [expr {$cx + round($size * 100) + 134}]
-    r metal4 [expr {$xb - 70}] [expr {$edge - 100}] [expr {$xb + 70}] [expr {$edge + 520}]
-    r metal3 [expr {$xb - 100}] [expr {$edge + 320}] [expr {$xb + 100}] [expr {$edge + 520}]
-    v via3 [expr {$xb - 70}] [expr {$edge + 350}] [expr {$xb + 70}] [expr {$edge + 490}]
-    v via2 [expr {$xb - 40}] [expr {$edge + 380}] [expr {$xb + 40}] [expr {$edge + 460}]
-    reach VOUT bottom $xb [expr {$edge + 380}]
-    return [expr {$cy - $half}]
+    foreach {xp net w4} [list $xt $top_net 100 $xb VOUT 70] {
+        set reach [expr {$xp == $xt ? 200 : 100}]
+        r metal4 [expr {$xp - $w4}] [expr {$edge - 520}] [expr {$xp + $w4}] [expr {$edge + $reach}]
+        r metal3 [expr {$xp - 100}] [expr {$edge - 520}] [expr {$xp + 100}] [expr {$edge - 320}]
+        v via3 [expr {$xp - 70}] [expr {$edge - 490}] [expr {$xp + 70}] [expr {$edge - 350}]
+        v via2 [expr {$xp - 40}] [expr {$edge - 460}] [expr {$xp + 40}] [expr {$edge - 380}]
+        vert high $net $xp [expr {$edge - 380}]
+    }
+    return [expr {$cy + $half}]
 }
-set xcr [bar 12]
-set low1 [mim xcr 22 $xcr RATE [bar 8]]
-set xcl [expr {[bar 43] + 250 - 1134}]
-mim xcl 10 $xcl FBL $xcl
-set right [expr {max($right, $xcl + 1186 + 300)}]
+set xsr_gate [expr {[span pfet_01v8 4 1 0] + [span nfet_01v8 1 1 1] + [span nfet_01v8 2 1 0] / 2 - 150}]
+set cr_cx [expr {$rl_cx - 1778 - 300 - 2386}]
+set cr_top [mim xcr 22 $cr_cx RATE $xsr_gate]
+set cl_cx [expr {$rl_cx + 1778 + 300 + 1186}]
+set cl_top [mim xcl 10 $cl_cx FBL [expr {$cl_cx - 300}]]
+
+# port spines to the west, pins alternating between the top and the bottom edge
+set ports {VREF VIN NBIAS VOUT PBIAS PG VSET E FB VSS}
+set west [expr {min(0, $cr_cx - 2386) - 600}]
+set top_edge [expr {max($rl_cy + 3082, $cr_top) + 400}]
+set bottom_edge [expr {$ru_cy - 3082 - 400}]
+set i 0
+foreach net $ports {
+    set xp [expr {$west - ([llength $ports] - 1 - $i) * 240}]
+    set ys {}
+    foreach ch {low mid high} {
+        foreach k $channel($ch) {
+            if {[lindex [split $k :] 0] ne $net} continue
+            lassign [track $ch $k] t1 t2
+            v via2 [expr {$xp - 40}] $t1 [expr {$xp + 40}] $t2
+            lappend users($ch,$k) $xp
+            lappend ys $t1 $t2
+        }
+    }
+    if {$i % 2 == 0} {
+        lappend ys [expr {$top_edge - 200}]
+        v via2 [expr {$xp - 40}] [expr {$top_edge - 240}] [expr {$xp + 40}] [expr {$top_edge - 160}]
+        pin $net metal3 [expr {$xp - 200}] [expr {$top_edge - 400}] [expr {$xp + 200}] $top_edge
+    } else {
+        lappend ys [expr {$bottom_edge + 200}]
+        v via2 [expr {$xp - 40}] [expr {$bottom_edge + 160}] [expr {$xp + 40}] [expr {$bottom_edge + 240}]
+        pin $net metal3 [expr {$xp - 200}] $bottom_edge [expr {$xp + 200}] [expr {$bottom_edge + 400}]
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    r metal2 [expr {$xp - 40}] $y1 [expr {$xp + 40}] $y2
+    lappend verticals [list $net $xp $y1 $y2]
+    incr i
+}
 
 # tracks
-foreach side {top bottom} {
-    foreach net [set ${side}_nets] {
-        set xs $users($net,$side)
-        if {[info exists spine($net)]} { lappend xs $spine($net) }
-        lassign [track $net $side] t1 t2
+foreach ch {low mid high} {
+    foreach k $channel($ch) {
+        if {![info exists users($ch,$k)]} { error "track $k in $ch has no user" }
+        set xs $users($ch,$k)
+        lassign [track $ch $k] t1 t2
         r metal3 [expr {[tcl::mathfunc::min {*}$xs] - 60}] $t1 [expr {[tcl::mathfunc::max {*}$xs] + 60}] $t2
     }
 }
 
-# spines and pins
-set top_edge [expr {[lindex [track [lindex $top_nets end] top] 1] + 800}]
-set bottom_edge [expr {$low1 - 800}]
-foreach net [array names spine] {
-    set x $spine($net)
-    set ys {}
-    foreach side {top bottom} {
-        if {[lsearch -exact [set ${side}_nets] $net] >= 0} {
-            lassign [track $net $side] t1 t2
-            v via2 [expr {$x - 40}] $t1 [expr {$x + 40}] $t2
-            lappend ys $t1 $t2
+# two nets' metal2 must not meet
+foreach a $verticals {
+    foreach b $verticals {
+        lassign $a na xa a1 a2
+        lassign $b nb xb b1 b2
+        if {$na ne $nb && abs($xa - $xb) < 110 && $a1 < $b2 && $b1 < $a2} {
+            puts "CLASH $a $b"
         }
     }
-    if {[lsearch -exact $top_pins $net] >= 0} {
-        lappend ys [expr {$top_edge - 200}]
-        v via2 [expr {$x - 40}] [expr {$top_edge - 240}] [expr {$x + 40}] [expr {$top_edge - 160}]
-        pin $net metal3 [expr {$x - 200}] [expr {$top_edge - 400}] [expr {$x + 200}] $top_edge
-    }
-    if {[lsearch -exact $bottom_pins $net] >= 0} {
-        lappend ys [expr {$bottom_edge + 200}]
-        v via2 [expr {$x - 40}] [expr {$bottom_edge + 160}] [expr {$x + 40}] [expr {$bottom_edge + 240}]
-        pin $net metal3 [expr {$x - 200}] $bottom_edge [expr {$x + 200}] [expr {$bottom_edge + 400}]
-    }
-    r metal2 [expr {$x - 40}] [tcl::mathfunc::min {*}$ys] [expr {$x + 40}] [tcl::mathfunc::max {*}$ys]
 }
 
 finish tetrel_start
