@@ -14,7 +14,7 @@ proc um {value} { expr {round($value * 200)} }
 # leaf origins (um)
 set origin [dict create \
     tetrel_ea {0 -103} tetrel_gbuf {200 -17} tetrel_fvf {240 -46} tetrel_pass {350 -12} tetrel_div {375 -42} \
-    tetrel_bias {0 54} tetrel_comp {-300 203} tetrel_start {420 118}]
+    tetrel_bias {0 54} tetrel_comp {-300 203} tetrel_start {440 102}]
 dict for {leaf xy} $origin {
     lassign $xy x y
     box [um $x] [um $y] [um $x] [um $y]
@@ -38,10 +38,10 @@ set pins {
     VIN tetrel_bias 48.5 -2.5 2 2
     A tetrel_comp -142.5 -102 4 4    VSS tetrel_comp -135 -102 4 4    PG tetrel_comp 101 -150 4 4
     VOUT tetrel_comp 184.5 -45.8 2 2
-    VREF tetrel_start 2.5 31.22 2 2    NBIAS tetrel_start 4.9 31.22 2 2    PBIAS tetrel_start 7.3 31.22 2 2
-    VSET tetrel_start 9.7 31.22 2 2    FB tetrel_start 12.1 31.22 2 2    VIN tetrel_start 14.5 -65.32 2 2
-    VOUT tetrel_start 16.9 -65.32 2 2    PG tetrel_start 19.3 -65.32 2 2    E tetrel_start 21.7 -65.32 2 2
-    VSS tetrel_start 24.1 -65.32 2 2
+    VREF tetrel_start -18.655 83.82 0.8 2    NBIAS tetrel_start -16.255 83.82 0.8 2
+    PBIAS tetrel_start -13.855 83.82 0.8 2    VSET tetrel_start -11.455 83.82 0.8 2    FB tetrel_start -9.055 83.82 0.8 2
+    VIN tetrel_start -17.455 -50.82 0.8 2    VOUT tetrel_start -15.055 -50.82 0.8 2    PG tetrel_start -12.655 -50.82 0.8 2
+    E tetrel_start -10.255 -50.82 0.8 2    VSS tetrel_start -7.855 -50.82 0.8 2
 }
 
 # channel lines, 1.6 um metal5 at a 3.4 um pitch
