@@ -11,7 +11,8 @@ Figures are from the schematic (tetrel_core and tetrel_pass with junction areas 
 loads), made by ``signoff run signoff/tetrel.toml`` and ``signoff sim`` on the benches named.
 R1 to R13 and S1 to S5 give the figures of the first cut (signoff run of 2026-12-21). F1 to F10
 give those of the signoff run of 2026-12-22 at commit 64ce24a, where the later design changed
-them.
+them. T1 to T5, the review of the drawn regulator, give those of the signoff run at commit a695f42
+on the extracted leaves (capacitance only) and of ``make blocks``.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +235,61 @@ The shunt margin at light load stays under 45 deg (pm_shunt 19.9 deg at ff_hot, 
 pm_shunt_between 17.2 deg at ff_hot, 300 pF, 0.1 mA) after three recorded attempts, and is listed
 as unmet. The start-up sink stays off in regulation over 30 mismatch samples (startup_sink_off,
 own row, 6.2e-5 uA at most).
+
+Review of the drawn regulator
+-----------------------------
+
+Every leaf was drawn, signed off alone and listed with its layout, so every row of
+``signoff/tetrel.toml`` simulates the extracted leaves. The assembled top cell was then read
+as the review reads a top level: DRC, LVS against ``cells/tetrel_ldo.spice``, extraction of the
+whole, and the load step on the whole extracted top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure of this stage
+   * - T1
+     - The top cell joins eight leaves through hand-drawn metal4 and metal5 wiring that no
+       schematic row sees, so a missed or crossed connection would go unnoticed
+     - high
+     - signoff/tetrel_ldo.toml runs DRC, LVS of the flattened top against tetrel_ldo.spice (whose
+       levels include every leaf's schematic) and extraction of the whole
+     - DRC clean, LVS match, ldo_output 1.2000 V to 1.2003 V at 10 mA over the three corners
+       (make blocks)
+   * - T2
+     - The locked rows run on the extracted leaves, not on the extracted top, so the channel's
+       capacitance on A, PG, E and VSET is not in them
+     - medium
+     - The load step, the row with the least margin that uses tetrel_ldo alone, was run on the
+       top cell extracted whole (scratch copy of the ff_hot deck with build/extracted/tetrel_ldo.spice
+       in place of the leaves); the loop benches need the split ports of tetrel_ldo_open and were
+       not run on it
+     - undershoot 48.35 mV at ff_hot on the whole top against 48.02 mV on the extracted leaves
+       (limit 50 mV)
+   * - T3
+     - Magic writes the kit's low-tap-density marker over the top cell's interior, which relaxes
+       the latch-up tap distance there
+     - low
+     - None needed: every leaf passes the 6 um rule in its own DRC, and the top cell adds only
+       metal4, metal5 and their vias
+     - drc of every leaf configuration (make blocks)
+   * - T4
+     - The start-up peak misses on the extracted leaves (1.2776 V at ff_hot, -40 C with the first
+       start-up layout, against 1.257 V on the schematic)
+     - medium
+     - A compact start-up layout and two lead sizes were tried (failures page); the best at
+       ff_hot, -40 C is 1.2635 V, and the signoff run at a695f42 gives 1.265 V at ss_cold, 105 C;
+       listed as unmet
+     - startup_peak (own row)
+   * - T5
+     - Extraction is capacitance only, so the drop in the supply and output wiring at 10 mA is not
+       simulated
+     - low
+     - The pass array's VIN and VOUT verticals are 3 um and 2 um of metal4 and the channel lines
+       1.6 um of metal5; their resistance is not extracted or bounded by a row
+     - not covered

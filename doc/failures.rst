@@ -427,3 +427,34 @@ taps of the same nets.
 
 Fix: SM5 joins VOUT in metal4 beside the pins, with one vertical, and the landings on the bias
 pins overlap the taps.
+
+Start-up peak on the extracted leaves
+-------------------------------------
+
+signoff run at commit 69b63a8 with every leaf drawn: startup_peak 1.2776 V at ff_hot, -40 C
+(limit 1.26 V), against 1.257 V on the schematic. The other start-up rows were met.
+
+Cause: during the start-up at ff, -40 C the comparator and the sink fire about twenty times
+while E climbs, and each kick lifts VOUT from about 0.95 V to 1.22 V or more; after the
+comparator lets go the output rises for another 1.3 us while PG recovers, and the kicks grow
+as E rises. The first start-up layout was one 266 um row whose high-impedance nets ran to
+spines at its far end (RATE 113 fF, K 94 fF, FBL 72 fF, ST 61 fF against 5 fF wire loads).
+Swapping the start-up cell alone back to its schematic gave 1.2586 V.
+
+Attempts, each run with ``signoff sim signoff/tetrel.toml startup --corner ff_hot``:
+
+1. A compact start-up layout of two rows around a shared channel (RATE 55 fF, K 20 fF, FBL 19 fF,
+   ST 26 fF): 1.2635 V. Kept.
+2. A lead of 0.4 pF on 250 kOhm at the same 100 ns: 1.2635 V. Not kept.
+3. A lead of 0.5 pF on 200 kOhm: 1.2628 V. Not kept.
+
+Scratch copies of the -40 C deck showed that the peak is not a smooth function of the wiring:
+removing every wire capacitor of the start-up cell gave 1.2749 V, and removing those of the
+comparator alone 1.2777 V, so the schematic's 1.257 V had little margin by chance.
+
+The signoff run at commit a695f42 (every leaf drawn, the compact start-up cell) gave 1.265 V at
+ss_cold, 105 C, with two of the six start-up runs over 1.26 V.
+
+Fix: none yet. The row stands as unmet with its best figure. A fix must lower the envelope of
+the kicks (an earlier cut of the sink, or a faster recovery of PG after it lets go) and be
+judged over several steps and seeds.

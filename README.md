@@ -66,7 +66,8 @@ west of the pass array.
 
 Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and one
 row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
-layout:
+layout, except tetrel_start, whose compact layout was run with `signoff run
+signoff/tetrel_start.toml` at commit a695f42. Wiring is the sum of the extracted capacitors:
 
 | Cell | Area | Wiring | Row | Worst | Limit |
 |---|---|---|---|---|---|
@@ -76,7 +77,7 @@ layout:
 | tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
 | tetrel_fvf | 6,980 um2 | 456 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
 | tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
-| tetrel_start | 26,229 um2 | 938 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
+| tetrel_start | 17,618 um2 | 567 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
 | tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
 | tetrel_ldo | 859,416 um2 | 24.1 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
 
@@ -88,39 +89,45 @@ pass array's LVS.
 
 ## Results
 
-From `signoff run signoff/tetrel.toml` on 2026-12-22 at commit 64ce24a, on the schematic (no
-layout is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 105 C, low R and C). Rows not met stand in `signoff/pending` with their reason. The rows
-from startup_loaded on are the project's own. The corner crossings that CI leaves out are in
-doc/crossings.rst.
+From `signoff run signoff/tetrel.toml` on 2026-12-22 at commit a695f42 (the documents changed
+after it, no circuit or layout), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
+ff_hot (1.98 V, 105 C, low R and C). Every row simulates the extracted leaves (capacitance only,
+no wire resistance). Rows not met stand in `signoff/pending` with their reason. The rows from
+startup_loaded on are the project's own.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | met |
-| function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | met |
-| noise | 40 uVrms or less | 29.514 uVrms | ff_hot cload=100n iload=1m | met |
-| pm_outer | 45 deg or more | 67.489 deg | ff_hot cload=1u iload=0.1m | met |
-| pm_shunt | 45 deg or more | 19.935 deg | ff_hot cload=1n iload=0.1m | missed |
-| undershoot | 50 mV or less | 46.142 mV | ff_hot | met |
-| psrr_1k | 36 dB or more | 37.878 dB | ss_cold cload=1u iload=10m vdd=1.62 | met |
-| output_error | 3 % or less | 0.021401 % | ff_hot iload=0 | met |
-| output_error_mismatch | 3 % or less | 0.59773 % | tt iload=0 sample 20 | met |
-| quiescent | 150 uA or less | 101.32 uA | tt | met |
-| startup | 300 us or less | 211.39 us | ss_cold temp=105 | met |
-| model_undershoot | 20 % or less | not measured |  | not measured |
-| noise_stretch | 20 uVrms or less | 29.514 uVrms | ff_hot cload=100n iload=1m | missed (stretch) |
-| psrr_100k | 30 dB or more | 21.861 dB | ff_hot cload=100n iload=10m vdd=1.62 | missed (stretch) |
-| startup_loaded | 300 us or less | 170.1 us | ss_cold temp=-40 | met |
-| short_recovery | 300 us or less | 161.08 us | ss_cold temp=-40 | met |
-| startup_peak_1u | 1.26 V or less | 1.2011 V | ff_hot cload=1u vdd=1.98 | met |
-| startup_peak | 1.26 V or less | 1.2572 V | ff_hot temp=-40 | met |
-| startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | met |
-| short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | met |
-| pm_shunt_between | 45 deg or more | 17.214 deg | ff_hot cload=300p iload=0.1m | missed |
-| pm_outer_between | 45 deg or more | 88.599 deg | ff_hot cload=30n iload=0.1m | met |
-| mc_headroom | 0.15 V or more | 0.21045 V | ff_hot iload=0 | met |
-| sink_headroom | 0.15 V or more | 0.23623 V | ss_cold iload=10m | met |
-| startup_sink_off | 0.1 uA or less | 6.1988e-05 uA | tt iload=0 sample 29 | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | extracted | met |
+| function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | extracted | met |
+| noise | 40 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | met |
+| pm_outer | 45 deg or more | 68.992 deg | ff_hot cload=1u iload=0.1m | extracted | met |
+| pm_shunt | 45 deg or more | 18.374 deg | ff_hot cload=1n iload=0.1m | extracted | missed |
+| undershoot | 50 mV or less | 48.089 mV | ff_hot | extracted | met |
+| psrr_1k | 36 dB or more | 37.54 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
+| output_error | 3 % or less | 0.02183 % | ff_hot iload=0 | extracted | met |
+| output_error_mismatch | 3 % or less | 0.40316 % | tt iload=10m sample 10 | extracted | met |
+| quiescent | 150 uA or less | 99.802 uA | tt | extracted | met |
+| startup | 300 us or less | 209.47 us | ss_cold temp=105 | extracted | met |
+| model_undershoot | 20 % or less | not measured |  |  | not measured |
+| noise_stretch | 20 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
+| psrr_100k | 30 dB or more | 21.803 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
+| startup_loaded | 300 us or less | 158.07 us | ss_cold temp=-40 | extracted | met |
+| short_recovery | 300 us or less | 148.09 us | ss_cold temp=-40 | extracted | met |
+| startup_peak_1u | 1.26 V or less | 1.2009 V | ff_hot cload=1u vdd=1.98 | extracted | met |
+| startup_peak | 1.26 V or less | 1.265 V | ss_cold temp=105 | extracted | missed |
+| startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
+| short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
+| pm_shunt_between | 45 deg or more | 16.208 deg | ff_hot cload=300p iload=0.1m | extracted | missed |
+| pm_outer_between | 45 deg or more | 88.645 deg | ff_hot cload=30n iload=0.1m | extracted | met |
+| mc_headroom | 0.15 V or more | 0.21409 V | ff_hot iload=0 | extracted | met |
+| sink_headroom | 0.15 V or more | 0.23117 V | ss_cold iload=10m | extracted | met |
+| startup_sink_off | 53 uV or less | 0.03117 uV | tt iload=0 sample 21 | extracted | met |
+
+The corner crossings that CI leaves out are in doc/crossings.rst, from `make crossings` at the
+same commit on the extracted leaves (its dc and load_step benches read signoff/tetrel.leaves.toml);
+the error amplifier's and the bias's block testbenches there simulate the schematic blocks.
+The load step misses 50 mV at ss, 105 C and at tt with high passives there (58.1 mV at most),
+as listed in `signoff/pending`.
 
 ## Running
 
