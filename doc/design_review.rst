@@ -269,8 +269,8 @@ whole, and the load step on the whole extracted top.
        top cell extracted whole (scratch copy of the ff_hot deck with build/extracted/tetrel_ldo.spice
        in place of the leaves); the loop benches need the split ports of tetrel_ldo_open and were
        not run on it
-     - undershoot 48.35 mV at ff_hot on the whole top against 48.02 mV on the extracted leaves
-       (limit 50 mV)
+     - undershoot 48.35 mV at ff_hot on the whole top against 48.02 mV on the extracted leaves in
+       the same scratch comparison (48.09 mV in the signoff run at a695f42; limit 50 mV)
    * - T3
      - Magic writes the kit's low-tap-density marker over the top cell's interior, which relaxes
        the latch-up tap distance there

@@ -288,6 +288,11 @@ the loop bench, schematic):
 Fix: none that meets both rows. pm_shunt and pm_shunt_between stay listed as unmet with their best
 figures, and the load step is kept.
 
+On the extracted leaves (signoff run at commit a695f42) pm_shunt misses at 16 of 36 points: at
+0.1 mA with 1 nF and 100 nF, at 1 mA with 100 nF and 1 uF, and at 10 mA with 10 pF, 100 nF and
+1 uF, worst 18.4 deg at ff_hot, 1 nF, 0.1 mA. pm_shunt_between misses at 20 of 54 points, worst
+16.2 deg at ff_hot, 300 pF, 0.1 mA.
+
 Pass-gate resistor of 20 kOhm stalled the start-up at ss, -40 C
 ----------------------------------------------------------------
 
