@@ -60,7 +60,8 @@ def check_operating_point(folder):
             raise MeasurementError(f"the operating point has {name} = {value:.3g} V, outside {low:.3g} V to {high:.3g} V")
 
 
-def loop(folder):
+def loop_margins(folder):
+    """Phase margin and crossover of the outer and the shunt loop."""
     check_operating_point(folder)
     margins = {}
     voltage, vpath = load(folder, "outer_v.txt")
@@ -74,7 +75,11 @@ def loop(folder):
     voltage, vpath = load(folder, "shunt_v.txt")
     ratio = -column(voltage, "y", vpath) / column(voltage, "x", vpath)
     margins["shunt"] = phase_margin(column(voltage, "frequency", vpath), ratio)
-    for loop_name, (margin, crossover) in margins.items():
+    return margins
+
+
+def loop(folder):
+    for loop_name, (margin, crossover) in loop_margins(folder).items():
         print_figure(f"pm_{loop_name}_deg", margin)
         print_figure(f"fc_{loop_name}_hz", crossover)
 
@@ -102,14 +107,19 @@ def psrr(folder):
         print_figure(figure, -20 * np.log10(signals.magnitude_at(frequency, ratio, at)))
 
 
-def load_step(folder):
+def step_undershoot(folder):
+    """Undershoot of the load step in millivolts."""
     data, path = load(folder, "load_step.txt")
     time = column(data, "time", path)
     vout = column(data, "v(vout)", path)
     step = float((folder / "step_start.txt").read_text()) if (folder / "step_start.txt").is_file() else None
     if step is None:
         raise MeasurementError("step_start.txt is missing")
-    print_figure("undershoot_mv", 1e3 * signals.undershoot(time, vout, step, 20e-6))
+    return 1e3 * signals.undershoot(time, vout, step, 20e-6)
+
+
+def load_step(folder):
+    print_figure("undershoot_mv", step_undershoot(folder))
 
 
 def quiescent(folder):

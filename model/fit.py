@@ -11,15 +11,16 @@ LADDER_TOLERANCE = 0.02  # of |y|
 POLE_TOLERANCE = 0.02  # of |h|
 LADDER_DRIFT = 2.0  # decades a ladder value may move from its guess
 
-MOS_KEYS = ("k", "vt", "n", "lam", "theta")
+MOS_KEYS = ("k", "vt", "n", "lam", "alpha", "sigma")
 LADDER_KEYS = ("ra", "ca", "rz1", "cc1", "rz2", "cc2")
 
-MOS_LOWER = np.array([-np.inf, -0.5, 1.0, 0.0, 0.0])
-MOS_UPPER = np.array([np.inf, 1.5, 3.0, 2.0, 5.0])
+MOS_LOWER = np.array([-np.inf, -0.5, 1.0, 0.0, 1.0, 0.0])
+MOS_UPPER = np.array([np.inf, 1.5, 3.0, 5.0, 2.5, 0.5])
 
 VT_GRID = np.arange(-0.5, 1.5001, 0.05)
 N_GRID = np.arange(1.0, 3.0001, 0.25)
-THETA_GRID = np.array([0.0, 0.5, 2.0])
+ALPHA_GRID = np.array([1.2, 1.6, 2.0])
+DIODE_SIGMA = 1e-12
 
 
 def _convert(values, dtype):
@@ -96,15 +97,16 @@ def softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def _law(vgs, vds, k, vt, n, lam, theta, ut):
+def _law(vgs, vds, k, vt, n, lam, alpha, sigma, ut):
     scale = 2 * n * ut
-    source = np.logaddexp(0.0, (vgs - vt) / scale)
-    drain = np.logaddexp(0.0, (vgs - vt - n * vds) / scale)
-    return k * (source - drain) * (source + drain) * (1 + lam * vds) / (1 + theta * scale * source)
+    overdrive = vgs + sigma * vds - vt
+    source = np.logaddexp(0.0, overdrive / scale)
+    drain = np.logaddexp(0.0, (overdrive - n * vds) / scale)
+    return k * (source ** alpha - drain ** alpha) * (1 + lam * vds)
 
 
-def mos_current(vgs, vds, k, vt, n, lam, theta, ut):
-    values = _broadcast(vgs, vds, k, vt, n, lam, theta, ut)
+def mos_current(vgs, vds, k, vt, n, lam, alpha, sigma, ut):
+    values = _broadcast(vgs, vds, k, vt, n, lam, alpha, sigma, ut)
     if np.any(values[1] < 0):
         raise MeasurementError("vds must not be negative (a pfet takes vsg and vsd)")
     return _law(*values)
@@ -125,9 +127,9 @@ def _mos_points(vgs, vds, current, ut, parameters):
 
 
 def _mos_start(vgs, vds, current, ut, bleed=None):
-    """Grid over vt, n and theta with k (and the bleed) solved linearly on the relative error."""
-    vt, n, theta = (grid.ravel()[:, None] for grid in np.meshgrid(VT_GRID, N_GRID, THETA_GRID, indexing="ij"))
-    shape = _law(vgs, vds, 1.0, vt, n, 0.0, theta, ut) / current
+    """Grid over vt, n and alpha with k (and the bleed) solved linearly on the relative error."""
+    vt, n, alpha = (grid.ravel()[:, None] for grid in np.meshgrid(VT_GRID, N_GRID, ALPHA_GRID, indexing="ij"))
+    shape = _law(vgs, vds, 1.0, vt, n, 0.0, alpha, 0.0, ut) / current
     extra = np.zeros_like(current) if bleed is None else bleed / current
     saa = np.sum(shape ** 2, axis=1)
     sab = shape @ extra
@@ -146,7 +148,7 @@ def _mos_start(vgs, vds, current, ut, bleed=None):
     best = int(np.argmin(cost))
     if not np.isfinite(cost[best]):
         raise MeasurementError("no starting point found for the MOS fit")
-    return np.array([np.log(k[best]), vt[best, 0], n[best, 0], 0.05, theta[best, 0]]), ibl[best]
+    return np.array([np.log(k[best]), vt[best, 0], n[best, 0], 0.05, alpha[best, 0], 0.0]), ibl[best]
 
 
 def _mos_guess(guess):
@@ -165,7 +167,15 @@ def _log_residual(model, current):
 
 
 def _mos_result(x):
-    return dict(zip(MOS_KEYS, (float(value) for value in (np.exp(x[0]), *x[1:5]))))
+    return dict(zip(MOS_KEYS, (float(value) for value in (np.exp(x[0]), *x[1:6]))))
+
+
+def _mos_bounds(vgs, vds):
+    """In a diode sweep sigma only scales the gate drive, so it is held at zero there."""
+    upper = MOS_UPPER.copy()
+    if np.allclose(vgs, vds):
+        upper[-1] = DIODE_SIGMA
+    return MOS_LOWER, upper
 
 
 def fit_mos(vgs, vds, current, ut, guess=None):
@@ -176,7 +186,8 @@ def fit_mos(vgs, vds, current, ut, guess=None):
     def residual(x):
         return _log_residual(_law(vgs, vds, np.exp(x[0]), *x[1:], ut), current)
 
-    return _mos_result(_solve(residual, start, MOS_LOWER, MOS_UPPER, MOS_TOLERANCE, "MOS fit"))
+    lower, upper = _mos_bounds(vgs, vds)
+    return _mos_result(_solve(residual, start, lower, upper, MOS_TOLERANCE, "MOS fit"))
 
 
 def fit_diode_bleed(vgs, current, ut, knee=0.05):
@@ -188,12 +199,12 @@ def fit_diode_bleed(vgs, current, ut, knee=0.05):
     scale = current.max()
 
     def residual(x):
-        return _log_residual(_law(vgs, vds, np.exp(x[0]), *x[1:5], ut) + x[5] * scale * bleed, current)
+        return _log_residual(_law(vgs, vds, np.exp(x[0]), *x[1:6], ut) + x[6] * scale * bleed, current)
 
-    lower = np.append(MOS_LOWER, 0.0)
-    upper = np.append(MOS_UPPER, np.inf)
+    lower, upper = _mos_bounds(vgs, vds)
+    lower, upper = np.append(lower, 0.0), np.append(upper, np.inf)
     x = _solve(residual, np.append(start, ibl / scale), lower, upper, MOS_TOLERANCE, "diode and bleed fit")
-    return {**_mos_result(x), "ibl": float(x[5] * scale)}
+    return {**_mos_result(x), "ibl": float(x[6] * scale)}
 
 
 def fit_sink(v, current):

@@ -7,8 +7,8 @@ from meas.spicedata import MeasurementError
 from model import fit
 
 UT = 0.0259
-PFET = {"k": 2e-6, "vt": 0.45, "n": 1.3, "lam": 0.1, "theta": 0.3}
-DIODE = {"k": 24e-6, "vt": 0.5, "n": 1.4, "lam": 0.15, "theta": 0.6}
+PFET = {"k": 2e-6, "vt": 0.45, "n": 1.3, "lam": 0.1, "alpha": 1.6, "sigma": 0.05}
+DIODE = {"k": 24e-6, "vt": 0.5, "n": 1.4, "lam": 0.15, "alpha": 1.8, "sigma": 0.0}
 LADDER = {"ra": 71e3, "ca": 2e-12, "rz1": 1.9e3, "cc1": 60e-12, "rz2": 7.5e3, "cc2": 80e-12}
 LADDER_GUESS = {"ra": 100e3, "ca": 1.2e-12, "rz1": 3.8e3, "cc1": 30e-12, "rz2": 4.5e3, "cc2": 150e-12}
 AC_FREQUENCY = np.logspace(0, 9, 181)
@@ -41,7 +41,8 @@ def assert_mos(found, expected):
     assert found["vt"] == pytest.approx(expected["vt"], abs=2e-3)
     assert found["n"] == pytest.approx(expected["n"], rel=0.01)
     assert found["lam"] == pytest.approx(expected["lam"], rel=0.1)
-    assert found["theta"] == pytest.approx(expected["theta"], rel=0.1)
+    assert found["alpha"] == pytest.approx(expected["alpha"], rel=0.02)
+    assert found["sigma"] == pytest.approx(expected["sigma"], abs=5e-3)
 
 
 def test_softplus_known_values_without_overflow():
@@ -62,29 +63,33 @@ def test_softplus_refuses_bad_input():
 
 
 def test_mos_current_follows_the_weak_inversion_slope():
-    # one decade of current per n ut ln(10) of gate drive, deep below threshold and in saturation
-    step = PFET["n"] * UT * np.log(10)
-    low, high = fit.mos_current(np.array([0.05, 0.05 + step]), 1.0, **PFET, ut=UT)
+    # one decade of current per 2 n ut ln(10) / alpha of gate drive, deep below threshold and in saturation
+    step = 2 * PFET["n"] * UT * np.log(10) / PFET["alpha"]
+    low, high = fit.mos_current(np.array([-0.15, -0.15 + step]), 1.0, **PFET, ut=UT)
     assert high / low == pytest.approx(10, rel=0.01)
-    assert low == pytest.approx(PFET["k"] * (1 + PFET["lam"]) * np.exp((0.05 - 0.45) / (1.3 * UT)), rel=0.01)
+    exponent = PFET["alpha"] * (-0.15 + PFET["sigma"] - PFET["vt"]) / (2 * PFET["n"] * UT)
+    assert low == pytest.approx(PFET["k"] * (1 + PFET["lam"]) * np.exp(exponent), rel=0.01)
 
 
 def test_mos_current_follows_the_square_law_with_its_corrections():
     drive = 0.6
     square = PFET["k"] * (drive / (2 * PFET["n"] * UT)) ** 2
-    plain = fit.mos_current(PFET["vt"] + drive, 1.2, PFET["k"], PFET["vt"], PFET["n"], 0.0, 0.0, UT)
+    plain = fit.mos_current(PFET["vt"] + drive, 1.2, PFET["k"], PFET["vt"], PFET["n"], 0.0, 2.0, 0.0, UT)
     assert plain == pytest.approx(square, rel=1e-3)
-    saturated = fit.mos_current(PFET["vt"] + drive, np.array([0.8, 1.2]), **PFET, ut=UT)
+    flatter = fit.mos_current(PFET["vt"] + drive, 1.2, PFET["k"], PFET["vt"], PFET["n"], 0.0, 1.6, 0.0, UT)
+    assert flatter == pytest.approx(PFET["k"] * (drive / (2 * PFET["n"] * UT)) ** 1.6, rel=1e-3)
+    lowered = fit.mos_current(PFET["vt"] + drive, 1.2, PFET["k"], PFET["vt"] + 0.1 * 1.2, PFET["n"], 0.0, 2.0, 0.1, UT)
+    assert lowered == pytest.approx(plain, rel=1e-9)
+    saturated = fit.mos_current(PFET["vt"] + drive, np.array([0.8, 1.2]), PFET["k"], PFET["vt"], PFET["n"],
+                                PFET["lam"], 2.0, 0.0, UT)
     assert saturated[1] / saturated[0] == pytest.approx((1 + 0.12) / (1 + 0.08), rel=1e-6)
-    degraded = fit.mos_current(PFET["vt"] + drive, 1.2, PFET["k"], PFET["vt"], PFET["n"], 0.0, PFET["theta"], UT)
-    assert plain / degraded == pytest.approx(1 + PFET["theta"] * drive, rel=1e-3)
 
 
 def test_mos_current_in_triode_and_at_zero_vds():
     drive, vds = 0.6, 0.05
     xs = drive / (2 * PFET["n"] * UT)
     xd = (drive - PFET["n"] * vds) / (2 * PFET["n"] * UT)
-    triode = fit.mos_current(PFET["vt"] + drive, vds, PFET["k"], PFET["vt"], PFET["n"], 0.0, 0.0, UT)
+    triode = fit.mos_current(PFET["vt"] + drive, vds, PFET["k"], PFET["vt"], PFET["n"], 0.0, 2.0, 0.0, UT)
     assert triode == pytest.approx(PFET["k"] * (xs ** 2 - xd ** 2), rel=1e-3)
     assert fit.mos_current(1.0, 0.0, **PFET, ut=UT) == 0.0
 
@@ -118,7 +123,7 @@ def test_fit_mos_recovers_a_diode_sweep():
 
 
 def test_fit_mos_starts_from_a_given_guess():
-    guess = {"k": 5e-6, "vt": 0.3, "n": 1.8, "lam": 0.3, "theta": 1.0}
+    guess = {"k": 5e-6, "vt": 0.3, "n": 1.8, "lam": 0.3, "alpha": 2.0, "sigma": 0.0}
     assert_mos(fit.fit_mos(*pfet_grid(), ut=UT, guess=guess), PFET)
     with pytest.raises(MeasurementError, match="lacks"):
         fit.fit_mos(*pfet_grid(), ut=UT, guess={"k": 5e-6, "vt": 0.3})

@@ -1,0 +1,262 @@
+"""Block simulations and the parameters of the regulator model that they give."""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas.spicedata import MeasurementError, column, read_wrdata
+
+from . import fit
+
+DECKS = Path(__file__).parent / "decks"
+BOLTZMANN_OVER_Q = 8.617333e-5
+SHIFT_RESISTOR = 109e3
+SHIFT_CAPACITOR = 3.6e-12
+DIVIDER_RESISTANCE = 120e3
+ROOM = 300.0
+FLOOR_A = 0.1
+SINK_KNEE = 0.05
+PASS_LOW, PASS_HIGH = 30e-6, 50e-3
+REPLICA_LOW, REPLICA_HIGH = 1e-6, 1e-3
+CONTROL_LOW, CONTROL_HIGH = 1e-6, 3e-4
+DRIVE_LOW, DRIVE_HIGH = 0.3e-6, 1e-3
+# the fit of the mirror pole stops where m5's gate-drain feedthrough turns the phase
+POLE_SPAN = 0.5
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def simulate(deck, folder, header, netlist, operating=None, timeout=300):
+    """Run one block deck in its own folder with the corner's header and the cells."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(header, folder / "header.spice")
+    shutil.copy(netlist, folder / "cells.spice")
+    if operating is not None:
+        values = " ".join(f"{name}={value:.9g}" for name, value in operating.items())
+        (folder / "operating.spice").write_text(f".param {values}\n")
+    shutil.copy(DECKS / deck, folder / deck)
+    log = folder / (Path(deck).stem + ".log")
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0 or failed(log.read_text(errors="replace")):
+        raise MeasurementError(f"{folder / deck}: ngspice failed, see {log}")
+    return folder
+
+
+def failed(log_text):
+    return re.search(r"^\s*error\b|\berror:", log_text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def data(folder, name):
+    path = Path(folder) / name
+    return read_wrdata(path), path
+
+
+def bias(folder):
+    table, path = data(folder, "bias.txt")
+    time = column(table, "time", path)
+    late = time > 0.8 * time[-1]
+    values = {}
+    for name in ("nbias", "pbias"):
+        trace = column(table, f"v({name})", path)[late]
+        if np.ptp(trace) > 1e-3:
+            raise MeasurementError(f"{path}: {name} has not settled ({np.ptp(trace):.3g} V over the last fifth)")
+        values[name] = float(trace[-1])
+    return values
+
+
+def divider(folder):
+    table, path = data(folder, "div.txt")
+    current = -float(column(table, "isns", path)[0])
+    feedback = float(column(table, "v(fb)", path)[0])
+    if not 0 < feedback < 1.2 or current <= 0:
+        raise MeasurementError(f"{path}: divider reads fb {feedback:.4g} V at {current:.3g} A")
+    return {"rdt": (1.2 - feedback) / current, "rdb": feedback / current}
+
+
+def compensation(folder):
+    table, path = data(folder, "comp_a.txt")
+    admittance = -column(table, "ia", path)
+    guess = {"ra": 71e3, "ca": 1e-12, "rz1": 1.9e3, "cc1": 60e-12, "rz2": 7.5e3, "cc2": 80e-12}
+    values = fit.fit_ladder(column(table, "frequency", path), admittance, guess)
+    table, path = data(folder, "comp_pg.txt")
+    values["cp"] = fit.capacitance(column(table, "frequency", path), -column(table, "ipg", path))
+    return values
+
+
+def error_amplifier(folder, vref, e_op):
+    table, path = data(folder, "ea_dc.txt")
+    values = fit.fit_transconductor(vref - column(table, "v(fb)", path), column(table, "v(e)", path),
+                                    column(table, "ie", path), e_op)
+    return {"imax": values["imax"], "gm_ea": values["gm"], "vos": values["vos"],
+            "rout_ea": values["rout"], "ve0": e_op}
+
+
+def gate_buffer(folder, vdd):
+    table, path = data(folder, "gbuf_dc.txt")
+    vset = column(table, "v(vset)", path)
+    e = column(table, "v(e)", path)
+    load = column(table, "iout", path)
+    usable = (vset > 0.2) & (e < vdd - 0.2)
+    if usable.sum() < 10:
+        raise MeasurementError(f"{path}: too few points with the follower in its linear range")
+    matrix = np.column_stack([e[usable], np.ones(usable.sum()), -load[usable]])
+    (kb, vb0, rb), *_ = np.linalg.lstsq(matrix, vset[usable], rcond=None)
+    residual = vset[usable] - matrix @ np.array([kb, vb0, rb])
+    if np.sqrt(np.mean(residual ** 2)) > 5e-3 or rb <= 0:
+        raise MeasurementError(f"{path}: the follower is not linear in e and load (rb {rb:.3g})")
+    return {"kb": float(kb), "vb0": float(vb0), "rb": float(rb)}
+
+
+def pass_device(folder, vdd, ut):
+    table, path = data(folder, "pass_dc.txt")
+    gate, drain = column(table, "v(pg)", path), column(table, "v(vout)", path)
+    vsg, vsd = vdd - gate, vdd - drain
+    current = column(table, "ip", path)
+    used = (vsg > 0) & (np.abs(vsd - (vdd - 1.2)) <= 0.3) & (vsd >= 0.1) & (current > PASS_LOW) & (current < PASS_HIGH)
+    law = fit.fit_mos(vsg[used], vsd[used], current[used], ut)
+    replica = column(table, "ir", path)
+    lit = (vsg > 0) & (replica > REPLICA_LOW) & (replica < REPLICA_HIGH)
+    model = fit.mos_current(vsg[lit], vsg[lit], ut=ut, **law)
+    kr = float(np.exp(np.mean(np.log(replica[lit] / model))))
+    spread = np.std(np.log(replica[lit] / model))
+    if spread > 0.1:
+        raise MeasurementError(f"{path}: the replica does not follow the pass law ({spread:.3g} rms)")
+    values = renamed(law, "p")
+    values["kr"] = kr
+    return values
+
+
+def renamed(law, suffix):
+    keys = {"k": "k", "vt": "vt", "n": "n", "lam": "lam", "alpha": "al", "sigma": "sg"}
+    return {f"{keys[name]}_{suffix}": value for name, value in law.items() if name in keys}
+
+
+def fvf(folder, vdd, ut):
+    values = {}
+
+    table, path = data(folder, "fvf_a.txt")
+    node_a, vset, current = column(table, "v-sweep", path), column(table, "v(vset)", path), column(table, "ia", path)
+    off = np.isclose(vset, vset.max())
+    sink = -current[off]
+    a_off = node_a[off]
+    usable = a_off >= FLOOR_A
+    law = fit.fit_sink(a_off[usable], sink[usable])
+    values.update({"ib": law["isat"], "vk_b": law["vk"], "lam_b": law["lam"]})
+    sink_at = np.interp(node_a, a_off, sink)
+    control = current + sink_at
+    on = (vset <= vdd) & (control > CONTROL_LOW) & (control < CONTROL_HIGH) & (node_a >= FLOOR_A) & (node_a <= 1.1) \
+        & (1.2 - vset > 0)
+    values.update(renamed(fit.fit_mos(1.2 - vset[on], 1.2 - node_a[on], control[on], ut), "c"))
+
+    table, path = data(folder, "fvf_m5.txt")
+    gate, source = column(table, "v-sweep", path), column(table, "v(vout)", path)
+    mirror, current = column(table, "v(xdut.m)", path), column(table, "i5", path)
+    on = (current > DRIVE_LOW) & (current < DRIVE_HIGH)
+    values.update(renamed(fit.fit_mos(source[on] - gate[on], source[on] - mirror[on], current[on], ut), "5"))
+    diode = fit.fit_diode_bleed(mirror[on], current[on], ut, knee=SINK_KNEE)
+    values["ibl"] = diode.pop("ibl")
+    values.update(renamed(diode, "7"))
+
+    table, path = data(folder, "fvf_pg.txt")
+    node_pg, mirror = column(table, "v-sweep", path), column(table, "v(xdut.m)", path)
+    drive, current = column(table, "v(gm5)", path), column(table, "ipg", path)
+    inside = (node_pg >= 0.3) & (node_pg <= vdd - 0.05)
+    off = inside & np.isclose(drive, drive.max())
+    matrix = np.column_stack([vdd - node_pg[off], -np.ones(off.sum())])
+    (conductance, floor), *_ = np.linalg.lstsq(matrix, current[off], rcond=None)
+    if conductance <= 0:
+        raise MeasurementError(f"{path}: no resistive load at pg")
+    values["rpg"], values["ifl"] = 1 / float(conductance), max(float(floor), 0.0)
+    sink = (vdd - node_pg) * conductance - floor - current
+    on = (node_pg >= 0.1) & (node_pg <= vdd) & (sink > 4 * DRIVE_LOW) & (sink < 4 * DRIVE_HIGH) \
+        & ~np.isclose(drive, drive.max())
+    values.update(renamed(fit.fit_mos(mirror[on], node_pg[on], sink[on], ut), "8"))
+    return values
+
+
+def law(values, suffix):
+    """The MOS law parameters of one device of the model."""
+    keys = {"k": "k", "vt": "vt", "n": "n", "lam": "lam", "alpha": "al", "sigma": "sg"}
+    return {name: values[f"{key}_{suffix}"] for name, key in keys.items()}
+
+
+def slope(function, x, step=1e-4):
+    return (function(x + step) - function(x - step)) / (2 * step)
+
+
+def mirror_conductance(values, vm, ut):
+    mirror = law(values, "7")
+    return slope(lambda v: fit.mos_current(v, v, ut=ut, **mirror) + values["ibl"] * math.tanh(v / SINK_KNEE), vm)
+
+
+def mirror_gain(values, vm, ut):
+    """Current of m8 over that of m7 with both drains at the mirror voltage."""
+    return float(fit.mos_current(vm, vm, ut=ut, **law(values, "8")) / fit.mos_current(vm, vm, ut=ut, **law(values, "7")))
+
+
+def small_signal(values, point, ut):
+    """Conductances and poles of the model at one operating point."""
+    control, drive, passing = law(values, "c"), law(values, "5"), law(values, "p")
+    vout, vin = point["vout"], point["vin"]
+    current = lambda parameters, vgs, vds: float(fit.mos_current(vgs, vds, ut=ut, **parameters))
+    sink = lambda v: values["ib"] * math.tanh(v / values["vk_b"]) * (1 + values["lam_b"] * v)
+    vsg_c, vsd_c = vout - point["vset"], vout - point["a"]
+    vsg_p, vsd_p = vin - point["pg"], vin - vout
+    g_a = slope(lambda v: current(control, vsg_c, v), vsd_c) + slope(sink, point["a"]) + 1 / values["ra"]
+    g_m = mirror_conductance(values, point["m"], ut)
+    g_pg = 1 / values["rpg"] + values["kr"] * slope(lambda v: current(passing, v, v), vsg_p) \
+        + slope(lambda v: current(law(values, "8"), point["m"], v), point["pg"])
+    c_pg = values["c_pgd"] + values["c_gs"] + values["c_gd"] + values["cp"]
+    return {
+        "gm_c_s": slope(lambda v: current(control, v, vsd_c), vsg_c),
+        "r_a_ohm": 1 / g_a,
+        "gm5_s": slope(lambda v: current(drive, v, vout - point["m"]), vout - point["gm5"]),
+        "f_mirror_hz": g_m / (2 * math.pi * values["c_m"]),
+        "f_pg_hz": g_pg / (2 * math.pi * c_pg),
+        "gm_pass_s": slope(lambda v: current(passing, v, vsd_p), vsg_p),
+        "mirror_gain": mirror_gain(values, point["m"], ut),
+    }
+
+
+def fvf_capacitances(folder, values, ut):
+    table, path = data(folder, "fvf_op.txt")
+    vm = float(column(table, "vm_op", path)[0])
+    shift = float(column(table, "ash_op", path)[0])
+    caps = {}
+    table, path = data(folder, "fvf_ya.txt")
+    caps["c_a"] = fit.capacitance(column(table, "frequency", path), -column(table, "ia", path), (1e4, 1e6))
+    table, path = data(folder, "fvf_yset.txt")
+    caps["c_vset"] = fit.capacitance(column(table, "frequency", path), -column(table, "iset", path), (1e4, 1e6))
+    table, path = data(folder, "fvf_ypg.txt")
+    caps["c_pgd"] = fit.capacitance(column(table, "frequency", path), -column(table, "ipg", path), (1e4, 1e6))
+    table, path = data(folder, "fvf_gm5.txt")
+    frequency = column(table, "frequency", path)
+    caps["c_g5"] = fit.capacitance(frequency, -column(table, "ig", path), (1e4, 1e6))
+    response = column(table, "hm", path)
+    falling = np.nonzero(np.abs(response) < POLE_SPAN * np.abs(response[0]))[0]
+    if falling.size == 0:
+        raise MeasurementError(f"{path}: the mirror pole lies above the sweep")
+    pole = fit.fit_pole(frequency[:falling[0] + 1], response[:falling[0] + 1])
+    caps["c_m"] = mirror_conductance(values, vm, ut) / (2 * math.pi * pole["fp"])
+    return caps, shift
+
+
+def pass_capacitances(folder):
+    table, path = data(folder, "pass_ac.txt")
+    frequency = column(table, "frequency", path)
+    total = fit.capacitance(frequency, -column(table, "ig", path), (1e4, 1e6))
+    drain = abs(fit.capacitance(frequency, column(table, "id", path), (1e4, 1e6)))
+    return {"c_gs": total - drain, "c_gd": drain}
+
+
+def ea_capacitance(folder):
+    table, path = data(folder, "ea_ac.txt")
+    return {"c_e": fit.capacitance(column(table, "frequency", path), -column(table, "ie", path), (10, 1e4))}
