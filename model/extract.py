@@ -23,6 +23,7 @@ PASS_LOW, PASS_HIGH = 30e-6, 50e-3
 REPLICA_LOW, REPLICA_HIGH = 1e-6, 1e-3
 CONTROL_LOW, CONTROL_HIGH = 1e-6, 3e-4
 DRIVE_LOW, DRIVE_HIGH = 0.3e-6, 1e-3
+BAND = (1e4, 1e6)
 # the fit of the mirror pole stops where m5's gate-drain feedthrough turns the phase
 POLE_SPAN = 0.5
 
@@ -232,14 +233,24 @@ def fvf_capacitances(folder, values, ut):
     shift = float(column(table, "ash_op", path)[0])
     caps = {}
     table, path = data(folder, "fvf_ya.txt")
-    caps["c_a"] = fit.capacitance(column(table, "frequency", path), -column(table, "ia", path), (1e4, 1e6))
+    frequency = column(table, "frequency", path)
+    total = fit.capacitance(frequency, -column(table, "ia", path), BAND)
+    caps["c_av"] = fit.capacitance(frequency, column(table, "iout", path), BAND)
+    caps["c_as"] = fit.capacitance(frequency, column(table, "iset", path), BAND)
+    caps["c_a"] = total - caps["c_av"] - caps["c_as"]
     table, path = data(folder, "fvf_yset.txt")
-    caps["c_vset"] = fit.capacitance(column(table, "frequency", path), -column(table, "iset", path), (1e4, 1e6))
+    frequency = column(table, "frequency", path)
+    total = fit.capacitance(frequency, -column(table, "iset", path), BAND)
+    caps["c_sv"] = fit.capacitance(frequency, column(table, "iout", path), BAND)
+    caps["c_vset"] = total - caps["c_sv"] - caps["c_as"]
+    for name in ("c_av", "c_as", "c_a", "c_sv", "c_vset"):
+        if caps[name] < 0:
+            raise MeasurementError(f"{folder}: {name} comes out negative ({caps[name]:.3g} F)")
     table, path = data(folder, "fvf_ypg.txt")
-    caps["c_pgd"] = fit.capacitance(column(table, "frequency", path), -column(table, "ipg", path), (1e4, 1e6))
+    caps["c_pgd"] = fit.capacitance(column(table, "frequency", path), -column(table, "ipg", path), BAND)
     table, path = data(folder, "fvf_gm5.txt")
     frequency = column(table, "frequency", path)
-    caps["c_g5"] = fit.capacitance(frequency, -column(table, "ig", path), (1e4, 1e6))
+    caps["c_g5"] = fit.capacitance(frequency, -column(table, "ig", path), BAND)
     response = column(table, "hm", path)
     falling = np.nonzero(np.abs(response) < POLE_SPAN * np.abs(response[0]))[0]
     if falling.size == 0:
@@ -252,9 +263,14 @@ def fvf_capacitances(folder, values, ut):
 def pass_capacitances(folder):
     table, path = data(folder, "pass_ac.txt")
     frequency = column(table, "frequency", path)
-    total = fit.capacitance(frequency, -column(table, "ig", path), (1e4, 1e6))
-    drain = abs(fit.capacitance(frequency, column(table, "id", path), (1e4, 1e6)))
-    return {"c_gs": total - drain, "c_gd": drain}
+    total = fit.capacitance(frequency, -column(table, "ig", path), BAND)
+    drain = fit.capacitance(frequency, column(table, "id", path), BAND)
+    table, path = data(folder, "pass_out.txt")
+    output = fit.capacitance(column(table, "frequency", path), -column(table, "id", path), BAND)
+    values = {"c_gs": total - drain, "c_gd": drain, "c_db": output - drain}
+    if min(values.values()) < 0:
+        raise MeasurementError(f"{path}: a pass-device capacitance comes out negative ({values})")
+    return values
 
 
 def ea_capacitance(folder):

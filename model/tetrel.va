@@ -38,6 +38,9 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
     parameter real rsh = 109e3 from (0:inf);
     parameter real csh = 3.6e-12 from [0:inf);
     parameter real c_a = 1e-12 from [0:inf);
+    parameter real c_av = 0.1e-12 from [0:inf);
+    parameter real c_as = 0.1e-12 from [0:inf);
+    parameter real c_sv = 0.5e-12 from [0:inf);
 
     // m5, the mirror m7 to m8 with its bleed, and the pass-gate driver
     parameter real k_5 = 1e-5 from (0:inf);
@@ -75,6 +78,7 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
     parameter real kr = 0.04 from [0:inf);
     parameter real c_gs = 1e-12 from [0:inf);
     parameter real c_gd = 0.1e-12 from [0:inf);
+    parameter real c_db = 0.3e-12 from [0:inf);
 
     // compensation: ladder from a to vout, load at a, miller around the pass device
     parameter real ra = 71e3 from (0:inf);
@@ -125,12 +129,15 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
 
         I(vset, vss) <+ (V(vset, vss) - kb * V(e, vss) - vb0) / rb;
         I(vset, vss) <+ c_vset * ddt(V(vset, vss));
+        I(vset, vout) <+ c_sv * ddt(V(vset, vout));
+        I(vset, a) <+ c_as * ddt(V(vset, a));
 
         i_c = mos(V(vout, vset), V(vout, a), k_c, vt_c, n_c, lam_c, al_c, sg_c, ut);
         I(vout, a) <+ i_c;
         i_b = ib * tanh(V(a, vss) / vk_b) * (1 + lam_b * V(a, vss));
         I(a, vss) <+ i_b;
         I(a, vss) <+ c_a * ddt(V(a, vss));
+        I(a, vout) <+ c_av * ddt(V(a, vout));
         I(a_shift, a) <+ (V(a_shift, a) - vsh) / rsh + csh * ddt(V(a_shift, a));
 
         i_5 = mos(V(sm5, gm5), V(sm5, m), k_5, vt_5, n_5, lam_5, al_5, sg_5, ut);
@@ -150,6 +157,7 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
         I(vin, pg) <+ i_r;
         I(vin, pg) <+ c_gs * ddt(V(vin, pg));
         I(pg, vout) <+ c_gd * ddt(V(pg, vout));
+        I(vout, vin) <+ c_db * ddt(V(vout, vin));
 
         I(a, vss) <+ V(a, vss) / ra + ca * ddt(V(a, vss));
         I(a, x1) <+ V(a, x1) / rz1;

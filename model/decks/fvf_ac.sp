@@ -31,17 +31,21 @@ let hm = v(xdut.m)
 wrdata fvf_gm5.txt ig hm
 alter vgm ac = 0
 
+* node a and the mc gate, with the currents that reach the held neighbours
 alter va ac = 1
 ac dec 10 1k 100meg
 let ia = i(va)
-let hsh = v(a_shift)
-wrdata fvf_ya.txt ia hsh
+let iout = i(vout)
+let iset = i(vset)
+wrdata fvf_ya.txt ia iout iset
 alter va ac = 0
 
 alter vset ac = 1
 ac dec 10 1k 100meg
 let iset = i(vset)
-wrdata fvf_yset.txt iset
+let iout = i(vout)
+let ia = i(va)
+wrdata fvf_yset.txt iset iout ia
 alter vset ac = 0
 
 alter vpg ac = 1

@@ -18,5 +18,10 @@ ac dec 10 1k 100meg
 let ig = i(vpg)
 let id = i(vout)
 wrdata pass_ac.txt ig id
+alter vpg ac = 0
+alter vout ac = 1
+ac dec 10 1k 100meg
+let id = i(vout)
+wrdata pass_out.txt id
 .endc
 .end
