@@ -85,7 +85,13 @@ The top cell's area is its bounding box. Magic writes the kit's low-tap-density 
 top cell's interior (its bounding box less 250 um), so the top cell's DRC checks latch-up tap
 distance at 15 um there; every leaf passes the 6 um rule on its own. The fault pass_strap_gap
 (tests/faults/pass_strap_gap.patch, a VOUT strap that misses one drain strip) is caught by the
-pass array's LVS.
+pass array's LVS. The fault start_inputs_swapped (tests/faults/start_inputs_swapped.patch, FBL and
+VREF exchanged at the gates of the start-up comparator's pair XSa and XSb, in the schematic and the
+layout alike) is caught by the row start_sink, whose sink stays off with FB 0.2 V under VREF. The
+fault mirror_unit_missing (tests/faults/mirror_unit_missing.patch, the M7 and M8 finger row drawn
+with one M8 finger fewer and M8b at 27 um to match, a ratio of 3.5) is caught by the row fvf_mirror
+of signoff/tetrel_fvf.toml (bench/blocks/fvf_mirror.sp), the current gain from M5 onto PG, which
+must lie within 3.7 to 4.3.
 
 ## Results
 
