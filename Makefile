@@ -6,8 +6,9 @@ BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
+RUN ?= build/signoff/tetrel
 
-.PHONY: all test check sim pending block crossings layout blocks
+.PHONY: all test check sim pending block crossings layout blocks datasheet
 
 all:
 	signoff run $(CONFIG) || true
@@ -49,3 +50,7 @@ block:
 
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# tables, curves and the README's results from the last signoff run; it simulates nothing
+datasheet:
+	$(PYTHON) -m meas.datasheet $(RUN)

@@ -1,0 +1,4 @@
+* cell
+.subckt cell a b
+R1 a b 1k
+.ends cell
