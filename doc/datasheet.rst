@@ -1,0 +1,170 @@
+Tetrel low-noise regulator
+==========================
+
+Tetrel is a low-noise linear regulator in SKY130 that supplies 1.2 V to the PLL and the clock
+buffers of an accelerator die. Two loops share one PMOS pass device. A flipped-voltage-follower
+shunt loop (Mc, M5 and a replica-referred gate drive) carries the fast load response, and an
+outer loop through a folded-cascode error amplifier holds the output at twice the reference,
+sensed through a divider at SNS. A start-up sink on the pass gate brings the output up and lets
+go near regulation. The regulator is built from the kit's transistors, resistors and MIM
+capacitors, and takes its reference from outside.
+
+Block diagram
+-------------
+
+::
+
+    VREF --(+) EA --- E --+-- C_SET                   VIN ---+-----------------+
+    FB ----(-)            +-- native follower -- VSET        |                 |
+     |                                                replica, 2 units     Mp, 50 units
+    divider (1/2) <-- SNS                                    |                 |
+                        Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
+                        A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
+                        RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
+                        start-up sink on PG (FB against VREF) with E clamp
+    bias: beta multiplier with start-up, filtered NBIAS and PBIAS
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - Input supply of the pass device and of every block
+   * - VOUT
+     - output
+     - Regulated output, the drain of the pass device
+   * - SNS
+     - input
+     - Divider input of the outer loop, tied to VOUT at the load
+   * - VREF
+     - input
+     - Reference of the error amplifier, from outside
+   * - VSS
+     - ground
+     - Ground of every block
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Input voltage (VIN)
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Load current
+     - 0
+     -
+     - 10 mA
+   * - Load capacitance on VOUT
+     - 10 pF
+     -
+     - 1 uF
+   * - Reference (VREF)
+     -
+     - 0.6 V
+     -
+
+The corners of the sign-off are tt (typical transistors, passives, supply and temperature),
+ss_cold (slow transistors, high resistance and capacitance, lowest supply, lowest temperature)
+and ff_hot (fast transistors, low resistance and capacitance, highest supply, highest
+temperature). Rows that name a temperature or a supply in their conditions set it at each
+corner in place of the corner's own.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+Each curve is drawn from the data files of the signoff run that the electrical characteristics
+name.
+
+.. include:: curves.rst
+
+Application notes
+-----------------
+
+Load capacitance
+~~~~~~~~~~~~~~~~
+
+The load capacitance counts everything on VOUT, the load's own decoupling included, and must
+lie within the range of the operating conditions. The testbenches load VOUT with an ideal
+capacitor, so the series resistance of a real decoupling capacitor is not part of any row.
+Stability is judged at the four capacitances of the specification (pm_outer, pm_shunt) and at
+capacitances between them (pm_outer_between, pm_shunt_between), each at three load currents.
+The phase-margin figure shows every one of these points, with the worst corner at each.
+
+Connecting SNS
+~~~~~~~~~~~~~~
+
+SNS is the input of the 1/2 divider that feeds the error amplifier, and the regulator has no
+internal connection from VOUT to SNS. SNS must be tied to VOUT, at the load, so that the drop
+along the VOUT wiring lies inside the outer loop and the output is regulated where it is used.
+The SNS line carries only the divider current. With SNS open the outer loop has no feedback
+and the output is not regulated. Every testbench ties SNS to VOUT at the output node.
+
+Start-up
+~~~~~~~~
+
+While VIN rises, the beta multiplier starts on its own, and a bias detector holds the start-up
+sink off and pulls VSET down until the bias currents are near their final values. The sink
+then pulls the pass gate down while FB lies below VREF by more than the comparator's offset,
+and charges E at the same time, but only up to the E that holds the present output, so E
+cannot wind up with a large load capacitance. Once the sink lets go, the outer loop settles
+the output. The rows startup and startup_loaded give the start-up time without and with a
+resistive load, and startup_peak, startup_peak_1u and startup_load_peak the peak output.
+
+With a small load capacitance and no load the comparator and the sink fire many times while E
+climbs, and each kick lifts the output for a moment. The start-up figure shows these kicks
+below the peak limit, and their envelope sets the start-up peak.
+
+A short of VOUT pulls FB to ground, so the sink turns on, and a clamp then holds E at the value
+that keeps the present output, so E does not wind up during the short. Tetrel has no current
+limit, and the current into a short is not a row. When the short is released the output comes
+back as in a loaded start-up, with the recovery time and peak of the rows short_recovery and
+short_recovery_peak.
+
+What is not covered
+~~~~~~~~~~~~~~~~~~~
+
+Every row that the run missed stands in the sign-off's pending list with its reason, and the
+points at which it misses are listed under Points outside the limits in the electrical
+characteristics.
+
+- The shunt loop's phase margin (pm_shunt, pm_shunt_between) is under its limit at some
+  capacitances and load currents, which the phase-margin figure shows. At light load the output
+  pole, the pass-gate pole and the ladder's step meet at the crossover, and a lower mid-band gain
+  costs the undershoot (Design failures, "Shunt margin at light load with 30 pF to 30 nF").
+- The start-up peak with 100 pF and no load (startup_peak) exceeds its limit at some corners.
+  The peak of the last kicks moves with every change to the start-up cell (Design failures,
+  "Start-up peak on the extracted leaves").
+- The undershoot row is judged at the three sign-off corners only. At the corner crossings the
+  load step misses its limit at ss, 105 C and at tt with high passives (Corner crossings).
+- Extraction keeps capacitance only, so no row sees wire resistance. The rows simulate the
+  leaves, each extracted alone and joined by the top cell's schematic, and the wiring of the
+  assembled top is simulated only in its own configuration's output row.
+- The row model_undershoot compares the Verilog-A model with the transistors, and stands as
+  not measured until the model and its bench exist. Where the model's stability map exists,
+  the phase-margin figure adds its worst margins as thin lines labelled model, and its caption
+  says so.
+- The stretch rows noise_stretch and psrr_100k gate nothing. The table gives their status.

@@ -89,11 +89,16 @@ pass array's LVS.
 
 ## Results
 
-From `signoff run signoff/tetrel.toml` on 2026-12-22 at commit a695f42 (the documents changed
-after it, no circuit or layout), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
-ff_hot (1.98 V, 105 C, low R and C). Every row simulates the extracted leaves (capacitance only,
-no wire resistance). Rows not met stand in `signoff/pending` with their reason. The rows from
-startup_loaded on are the project's own.
+`make datasheet` writes the table below, the datasheet's electrical characteristics and its
+curves from the last `signoff run signoff/tetrel.toml`. Extraction keeps capacitance only, so
+no row sees wire resistance. Rows not met stand in `signoff/pending` with their reason.
+
+<!-- results table: make datasheet -->
+
+From the signoff run at commit a695f42 (2026-12-22 14:03 UTC) at tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
+lists as read is the committed one, and the leaves' layout was built from the committed layout
+scripts. The rows from startup_loaded on are the project's own.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -123,6 +128,8 @@ startup_loaded on are the project's own.
 | sink_headroom | 0.15 V or more | 0.23117 V | ss_cold iload=10m | extracted | met |
 | startup_sink_off | 53 uV or less | 0.03117 uV | tt iload=0 sample 21 | extracted | met |
 
+<!-- end of results table -->
+
 The corner crossings that CI leaves out are in doc/crossings.rst, from `make crossings` at the
 same commit on the extracted leaves (its dc and load_step benches read signoff/tetrel.leaves.toml);
 the error amplifier's and the bias's block testbenches there simulate the schematic blocks.
@@ -131,8 +138,8 @@ as listed in `signoff/pending`.
 
 ## Running
 
-Tetrel needs ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
-pytest, and `signoff`, the project's sign-off command, which runs every bench at every
+Tetrel needs ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
+pytest and matplotlib, and `signoff`, the project's sign-off command, which runs every bench at every
 corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off.
 
@@ -150,8 +157,16 @@ block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make crossings` runs the corner crossings that CI leaves out and rewrites doc/crossings.rst
 (about six minutes, and a non-zero exit when a run fails or misses a limit).
 
+`make datasheet` reads the last `signoff run` in build/signoff/tetrel (`make` runs it, and
+`RUN=folder` names another run folder) and simulates nothing. It refuses a run whose inputs in
+report.json differ from the files committed at HEAD, names the run by the last commit that
+changed those inputs, the layout scripts, the configuration or the measurement scripts, and
+rewrites doc/characteristics.rst, doc/curves.rst, the curves in doc/plots and the results
+table above.
+
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: results at the corner crossings, written by `make crossings`
+- doc/datasheet.rst: the datasheet, with the characteristics and curves that `make datasheet` writes
