@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 RUN ?= build/signoff/tetrel
 
-.PHONY: all test check sim pending block crossings layout blocks datasheet
+.PHONY: all test check sim pending block crossings layout blocks datasheet stability-map
 
 all:
 	signoff run $(CONFIG) || true
@@ -54,3 +54,8 @@ crossings:
 # tables, curves and the README's results from the last signoff run; it simulates nothing
 datasheet:
 	$(PYTHON) -m meas.datasheet $(RUN)
+
+# the model over the dense grid at nine corners, then the committed table and picture
+stability-map: layout
+	signoff run bench/map.toml || true
+	$(PYTHON) -m model.map

@@ -539,19 +539,26 @@ def replace_between(text, block, start=TABLE_START, end=TABLE_END):
 # stability map of the model
 
 def read_stability_map(path):
+    """Points of the map with a margin; comment lines and the columns after the first six are
+    the generator's, and a point with a failure noted has no margin to draw."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     with path.open(newline="") as stream:
-        lines = [fields for fields in csv.reader(stream) if any(field.strip() for field in fields)]
-    if not lines or [field.strip() for field in lines[0]] != MAP_HEADER:
-        raise MeasurementError(f"{path}: the header is not {','.join(MAP_HEADER)}")
+        lines = [(number, fields) for number, fields in enumerate(csv.reader(stream), start=1)
+                 if any(field.strip() for field in fields) and not fields[0].startswith("#")]
+    if not lines or [field.strip() for field in lines[0][1][:len(MAP_HEADER)]] != MAP_HEADER:
+        raise MeasurementError(f"{path}: the header does not begin with {','.join(MAP_HEADER)}")
+    header = [field.strip() for field in lines[0][1]]
+    failure = header.index("failure") if "failure" in header else None
     points = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(MAP_HEADER) or not fields[0].strip():
-            raise MeasurementError(f"{path}:{number}: needs {len(MAP_HEADER)} fields and a corner")
+    for number, fields in lines[1:]:
+        if len(fields) != len(header) or not fields[0].strip():
+            raise MeasurementError(f"{path}:{number}: needs {len(header)} fields and a corner")
+        if failure is not None and fields[failure].strip():
+            continue
         try:
-            numbers = [float(field) for field in fields[1:]]
+            numbers = [float(field) for field in fields[1:len(MAP_HEADER)]]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number in {','.join(fields)}") from None
         if not all(map(math.isfinite, numbers)) or numbers[1] < 0 or numbers[2] <= 0:

@@ -82,12 +82,19 @@ def build(folder):
     return target
 
 
-def hints(text, vdd):
-    """Nodesets near the regulated state, for the deck's hierarchy."""
-    core, gate = ("xldo.xcore", "pg") if "tetrel_ldo_open" in text else ("xldo.xldo.xcore", "xldo.pg")
-    values = {"vout": 1.2, gate: vdd - 0.8, f"{core}.a": 0.6, f"{core}.e": 0.9, f"{core}.vset": 0.7,
-              f"{core}.m": 0.7}
-    return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in values.items()) + "\n"
+def spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = str(text)
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def hints(text, state):
+    """Nodesets at the model's regulated state, for the deck's hierarchy."""
+    core, gate, shift = ("xldo.xcore", "pg", "a") if "tetrel_ldo_open" in text else \
+        ("xldo.xldo.xcore", "xldo.pg", "xldo.a_shift")
+    values = {"vout": state["vout"], gate: state["pg"], shift: state["gm5"], f"{core}.a": state["a"],
+              f"{core}.e": state["e"], f"{core}.vset": state["vset"], f"{core}.m": state["m"]}
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items()) + "\n"
 
 
 def without_settling(text):
@@ -146,17 +153,19 @@ def zout_at(folder, frequency):
 class Regulator:
     """Runs the bench decks on the transistors or on the model."""
 
-    def __init__(self, name, folder, header, ldo_text, vdd, osdi=None, netlist=None):
-        self.name, self.folder, self.header, self.ldo_text, self.osdi = name, folder, header, ldo_text, osdi
-        self.vdd, self.netlist = vdd, netlist
+    def __init__(self, name, folder, header, ldo_text, netlist=None, state=None):
+        self.name, self.folder, self.header, self.ldo_text = name, folder, header, ldo_text
+        self.netlist, self.state = netlist, state
+        self.osdi = None if state is None else folder / "tetrel.osdi"
 
     def deck(self, path):
         text = path.read_text()
         return text if self.osdi is None else without_settling(text)
 
     def run(self, label, text, params=None):
-        if self.osdi is not None:
-            text = text.replace(LDO_INCLUDE, LDO_INCLUDE + "\n" + hints(text, self.vdd))
+        if self.state is not None:
+            load = spice_value(params["iload"]) if params else 0.0
+            text = text.replace(LDO_INCLUDE, LDO_INCLUDE + "\n" + hints(text, self.state(load)))
         folder = write_run(self.folder / self.name / label, text, self.ldo_text, self.header, params, self.osdi,
                            self.netlist)
         ngspice(folder)
@@ -178,14 +187,14 @@ class Regulator:
         return loop_margins(self.run(label, self.deck(BENCHES / "loop.sp"), {"cload": cload, "iload": iload}))
 
 
-def operating_points(folder, header, parameters, osdi, loads, vdd):
+def operating_points(folder, header, parameters, osdi, loads, state):
     rows = []
     for load in loads:
         run = folder / f"op_{load * 1e3:g}m"
         run.mkdir(parents=True, exist_ok=True)
         shutil.copy(header, run / "header.spice")
         (run / "ldo.spice").write_text(model_ldo(parameters))
-        (run / "operating.spice").write_text(f".param iop={load:g}\n" + hints("", vdd))
+        (run / "operating.spice").write_text(f".param iop={load:g}\n" + hints("", state(load)))
         shutil.copy(DECKS / "model_op.sp", run / "model_op.sp")
         (run / ".spiceinit").write_text(f"osdi {osdi}\n")
         ngspice(run, "model_op.sp", timeout=120)
@@ -210,16 +219,17 @@ def parameters(env):
     params = {}
     params.update(extract.divider(run("div.sp")))
     params.update(extract.compensation(run("comp.sp")))
-    params.update(extract.error_amplifier(run("ea.sp", operating), env["vref"], operating["e_op"]))
+    params.update(extract.error_amplifier(run("ea.sp", operating), env["vref"], operating["e_op"], vdd))
     params.update(extract.gate_buffer(run("gbuf.sp", operating), vdd))
     params.update(extract.pass_device(run("pass.sp", operating), vdd, ut))
     params.update(extract.fvf(run("fvf.sp", operating), vdd, ut))
     params["rsh"] = extract.SHIFT_RESISTOR * (params["rdt"] + params["rdb"]) / extract.DIVIDER_RESISTANCE
     params["csh"] = extract.SHIFT_CAPACITOR
+    params["vsh"] = extract.SHIFT_GUESS
 
     osdi = build(folder)
     for _ in range(2):
-        point = operating_points(folder / "model_op", header, params, osdi, (1e-3,), vdd)[0]
+        point = operating_points(folder / "model_op", header, params, osdi, (1e-3,), state(params, env))[0]
         operating.update(vset_op=point["vset"], a_op=point["a"], gm5_op=point["gm5"], pg_op=point["pg"],
                          e_op=point["e"])
         caps, shift = extract.fvf_capacitances(run("fvf_ac.sp", operating), params, ut)
@@ -229,6 +239,12 @@ def parameters(env):
     params.update(extract.ea_capacitance(run("ea_ac.sp", operating)))
     (folder / "parameters.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
     return params, osdi
+
+
+def state(params, env):
+    """The model's regulated node voltages against load current, for its dc search."""
+    ut = extract.thermal_voltage(env["temp"])
+    return lambda load: extract.regulated_state(params, env["vdd"], load, ut)
 
 
 def write_csv(path, rows):
@@ -242,7 +258,7 @@ def load_table(env, params, osdi):
     """Operating point and small-signal values of the model against load current."""
     ut = extract.thermal_voltage(env["temp"])
     rows = [dict(point, **extract.small_signal(params, point, ut)) for point in
-            operating_points(env["folder"] / "model_op", env["header"], params, osdi, TABLE_LOADS, env["vdd"])]
+            operating_points(env["folder"] / "model_op", env["header"], params, osdi, TABLE_LOADS, state(params, env))]
     write_csv(env["folder"] / "load_table.csv", rows)
     return rows
 
@@ -261,9 +277,8 @@ def compare(env):
     params, osdi = parameters(env)
     load_table(env, params, osdi)
 
-    model = Regulator("model", folder, env["header"], model_ldo(params), env["vdd"], osdi)
-    transistors = Regulator("transistors", folder, env["header"], transistor_ldo(), env["vdd"],
-                            netlist=env["netlist"])
+    model = Regulator("model", folder, env["header"], model_ldo(params), state=state(params, env))
+    transistors = Regulator("transistors", folder, env["header"], transistor_ldo(), netlist=env["netlist"])
 
     undershoot = {name: side.load_step() for name, side in (("model", model), ("transistors", transistors))}
     print_figure("undershoot_mv", undershoot["model"])
@@ -301,7 +316,8 @@ def main(argv=None):
             fitted(env)
         elif argv == ["map"]:
             from . import stability
-            stability.run(env, parameters, Regulator, model_ldo)
+            stability.run(env, parameters, lambda params: Regulator(
+                "map", env["folder"], env["header"], model_ldo(params), state=state(params, env)))
         elif not argv:
             compare(env)
         else:

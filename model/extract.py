@@ -6,7 +6,9 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq, least_squares
 
+from meas.post import E_BELOW_INPUT, E_FLOOR
 from meas.spicedata import MeasurementError, column, read_wrdata
 
 from . import fit
@@ -15,6 +17,7 @@ DECKS = Path(__file__).parent / "decks"
 BOLTZMANN_OVER_Q = 8.617333e-5
 SHIFT_RESISTOR = 109e3
 SHIFT_CAPACITOR = 3.6e-12
+SHIFT_GUESS = 0.11
 DIVIDER_RESISTANCE = 120e3
 ROOM = 300.0
 FLOOR_A = 0.1
@@ -24,8 +27,7 @@ REPLICA_LOW, REPLICA_HIGH = 1e-6, 1e-3
 CONTROL_LOW, CONTROL_HIGH = 1e-6, 3e-4
 DRIVE_LOW, DRIVE_HIGH = 0.3e-6, 1e-3
 BAND = (1e4, 1e6)
-# the fit of the mirror pole stops where m5's gate-drain feedthrough turns the phase
-POLE_SPAN = 0.5
+POLE_TOLERANCE = 0.02
 
 
 def thermal_voltage(temp_c):
@@ -92,10 +94,12 @@ def compensation(folder):
     return values
 
 
-def error_amplifier(folder, vref, e_op):
+def error_amplifier(folder, vref, e_op, vdd):
     table, path = data(folder, "ea_dc.txt")
-    values = fit.fit_transconductor(vref - column(table, "v(fb)", path), column(table, "v(e)", path),
-                                    column(table, "ie", path), e_op)
+    output = column(table, "v(e)", path)
+    window = (output >= E_FLOOR) & (output <= vdd - E_BELOW_INPUT)
+    values = fit.fit_transconductor(vref - column(table, "v(fb)", path)[window], output[window],
+                                    column(table, "ie", path)[window], e_op)
     return {"imax": values["imax"], "gm_ea": values["gm"], "vos": values["vos"],
             "rout_ea": values["rout"], "ve0": e_op}
 
@@ -215,7 +219,7 @@ def small_signal(values, point, ut):
     g_m = mirror_conductance(values, point["m"], ut)
     g_pg = 1 / values["rpg"] + values["kr"] * slope(lambda v: current(passing, v, v), vsg_p) \
         + slope(lambda v: current(law(values, "8"), point["m"], v), point["pg"])
-    c_pg = values["c_pgd"] + values["c_gs"] + values["c_gd"] + values["cp"]
+    c_pg = values["c_pgd"] + values["c_pg_pg"] + values["cp"]
     return {
         "gm_c_s": slope(lambda v: current(control, v, vsd_c), vsg_c),
         "r_a_ohm": 1 / g_a,
@@ -227,52 +231,93 @@ def small_signal(values, point, ut):
     }
 
 
+def mirror_pole(frequency, response):
+    """Pole of the mirror node from v(m) against the m5 gate, fitted as h0 (1 - s/z) / (1 + s/p):
+    m5's gate-drain capacitance feeds the gate through as a right-half-plane zero."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if frequency.size < 4 or frequency.shape != response.shape or not np.all(np.isfinite(response)):
+        raise MeasurementError("the mirror response is empty, short or not finite")
+    lag = np.abs(np.angle(response / response[0], deg=True))
+    if lag.max() < 30:
+        raise MeasurementError("the mirror response never lags by 30 deg within the sweep")
+    start = [np.log(frequency[np.argmax(lag > 30)]), np.log(frequency[-1])]
+    s = 2j * np.pi * frequency
+    low = response[0].real
+
+    def residual(x):
+        model = low * (1 - s / (2 * np.pi * np.exp(x[1]))) / (1 + s / (2 * np.pi * np.exp(x[0])))
+        error = (model - response) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start)
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or rms > POLE_TOLERANCE:
+        raise MeasurementError(f"the mirror response is not one pole and one zero ({rms:.3g} rms)")
+    return float(np.exp(result.x[0]))
+
+
 def fvf_capacitances(folder, values, ut):
     table, path = data(folder, "fvf_op.txt")
     vm = float(column(table, "vm_op", path)[0])
     shift = float(column(table, "ash_op", path)[0])
     caps = {}
-    table, path = data(folder, "fvf_ya.txt")
-    frequency = column(table, "frequency", path)
-    total = fit.capacitance(frequency, -column(table, "ia", path), BAND)
-    caps["c_av"] = fit.capacitance(frequency, column(table, "iout", path), BAND)
-    caps["c_as"] = fit.capacitance(frequency, column(table, "iset", path), BAND)
-    caps["c_a"] = total - caps["c_av"] - caps["c_as"]
-    table, path = data(folder, "fvf_yset.txt")
-    frequency = column(table, "frequency", path)
-    total = fit.capacitance(frequency, -column(table, "iset", path), BAND)
-    caps["c_sv"] = fit.capacitance(frequency, column(table, "iout", path), BAND)
-    caps["c_vset"] = total - caps["c_sv"] - caps["c_as"]
-    for name in ("c_av", "c_as", "c_a", "c_sv", "c_vset"):
-        if caps[name] < 0:
-            raise MeasurementError(f"{folder}: {name} comes out negative ({caps[name]:.3g} F)")
+    for drive in ("a", "vset", "vout"):
+        table, path = data(folder, f"fvf_drive_{drive}.txt")
+        for node, current in (("a", "ia"), ("vset", "iset"), ("vout", "iout")):
+            caps[f"c_{node}_{drive}"] = fit.capacitance(column(table, "frequency", path),
+                                                       -column(table, current, path), BAND)
+    for node in ("a", "vset", "vout"):
+        if caps[f"c_{node}_{node}"] <= 0:
+            raise MeasurementError(f"{folder}: the capacitance of {node} to its neighbours is not positive")
     table, path = data(folder, "fvf_ypg.txt")
     caps["c_pgd"] = fit.capacitance(column(table, "frequency", path), -column(table, "ipg", path), BAND)
     table, path = data(folder, "fvf_gm5.txt")
     frequency = column(table, "frequency", path)
     caps["c_g5"] = fit.capacitance(frequency, -column(table, "ig", path), BAND)
-    response = column(table, "hm", path)
-    falling = np.nonzero(np.abs(response) < POLE_SPAN * np.abs(response[0]))[0]
-    if falling.size == 0:
-        raise MeasurementError(f"{path}: the mirror pole lies above the sweep")
-    pole = fit.fit_pole(frequency[:falling[0] + 1], response[:falling[0] + 1])
-    caps["c_m"] = mirror_conductance(values, vm, ut) / (2 * math.pi * pole["fp"])
+    pole = mirror_pole(frequency, column(table, "hm", path))
+    caps["c_m"] = mirror_conductance(values, vm, ut) / (2 * math.pi * pole)
     return caps, shift
 
 
 def pass_capacitances(folder):
     table, path = data(folder, "pass_ac.txt")
     frequency = column(table, "frequency", path)
-    total = fit.capacitance(frequency, -column(table, "ig", path), BAND)
-    drain = fit.capacitance(frequency, column(table, "id", path), BAND)
+    values = {"c_pg_pg": fit.capacitance(frequency, -column(table, "ig", path), BAND),
+              "c_out_pg": fit.capacitance(frequency, -column(table, "id", path), BAND)}
     table, path = data(folder, "pass_out.txt")
-    output = fit.capacitance(column(table, "frequency", path), -column(table, "id", path), BAND)
-    values = {"c_gs": total - drain, "c_gd": drain, "c_db": output - drain}
-    if min(values.values()) < 0:
-        raise MeasurementError(f"{path}: a pass-device capacitance comes out negative ({values})")
+    frequency = column(table, "frequency", path)
+    values["c_out_out"] = fit.capacitance(frequency, -column(table, "id", path), BAND)
+    values["c_pg_out"] = fit.capacitance(frequency, -column(table, "ig", path), BAND)
+    if min(values["c_pg_pg"], values["c_out_out"]) <= 0:
+        raise MeasurementError(f"{path}: a pass-device capacitance is not positive ({values})")
     return values
 
 
 def ea_capacitance(folder):
     table, path = data(folder, "ea_ac.txt")
     return {"c_e": fit.capacitance(column(table, "frequency", path), -column(table, "ie", path), (10, 1e4))}
+
+
+def regulated_state(values, vdd, iload, ut):
+    """Node voltages of the model in regulation, solved along the shunt loop from the pass device
+    back to the follower; the model has no start-up circuit, so they seed its dc search."""
+    current = lambda suffix, vgs, vds: float(fit.mos_current(vgs, vds, ut=ut, **law(values, suffix)))
+    vout = 1.2
+    divider = vout / (values["rdt"] + values["rdb"])
+    root = lambda function, low, high: brentq(function, low, high, xtol=1e-7)
+    try:
+        vsg_p = root(lambda v: current("p", v, vdd - vout) - iload - divider, 0.0, vdd)
+        pg = vdd - vsg_p
+        sink = (vdd - pg) / values["rpg"] + values["kr"] * current("p", vsg_p, vsg_p) - values["ifl"]
+        vm = root(lambda v: current("8", v, pg) - sink, 0.0, vdd)
+        drive = current("7", vm, vm) + values["ibl"] * math.tanh(vm / SINK_KNEE)
+        vsg_5 = root(lambda v: current("5", v, vout - vm) - drive, 0.0, vout)
+        gate = vout - vsg_5
+        a = gate - values["vsh"]
+        load_a = values["ib"] * math.tanh(a / values["vk_b"]) * (1 + values["lam_b"] * a) + a / values["ra"]
+        vsg_c = root(lambda v: current("c", v, vout - a) - load_a, 0.0, vout)
+    except ValueError:
+        raise MeasurementError(f"the model has no regulated state with {iload:g} A at {vdd:g} V") from None
+    vset = vout - vsg_c
+    return {"vout": vout, "pg": pg, "m": vm, "gm5": gate, "a": a, "vset": vset,
+            "e": (vset - values["vb0"]) / values["kb"]}

@@ -13,10 +13,10 @@ FIELDS = ("corner", "temp_c", "iload_a", "cload_f", "pm_outer_deg", "pm_shunt_de
           "fc_shunt_hz", "failure")
 
 
-def run(env, parameters, regulator, model_ldo):
+def run(env, parameters, regulator):
     folder = env["folder"]
-    params, osdi = parameters(env)
-    model = regulator("map", folder, env["header"], model_ldo(params), env["vdd"], osdi)
+    params, _ = parameters(env)
+    model = regulator(params)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     rows = []
     for iload in CURRENTS:

@@ -22,7 +22,6 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
     parameter real kb = 0.95;
     parameter real vb0 = -0.1;
     parameter real rb = 10e3 from (0:inf);
-    parameter real c_vset = 1e-12 from [0:inf);
 
     // mc, the i_b sink, the level shift and the node a
     parameter real k_c = 1e-5 from (0:inf);
@@ -37,10 +36,16 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
     parameter real vsh = 0.11;
     parameter real rsh = 109e3 from (0:inf);
     parameter real csh = 3.6e-12 from [0:inf);
-    parameter real c_a = 1e-12 from [0:inf);
-    parameter real c_av = 0.1e-12 from [0:inf);
-    parameter real c_as = 0.1e-12 from [0:inf);
-    parameter real c_sv = 0.5e-12 from [0:inf);
+    // capacitance matrix of a, vset and vout in the fvf block: c_node_drive
+    parameter real c_a_a = 0.2e-12;
+    parameter real c_a_vset = 0;
+    parameter real c_a_vout = 0;
+    parameter real c_vset_a = 0;
+    parameter real c_vset_vset = 0.4e-12;
+    parameter real c_vset_vout = 0;
+    parameter real c_vout_a = 0;
+    parameter real c_vout_vset = 0;
+    parameter real c_vout_vout = 0.4e-12;
 
     // m5, the mirror m7 to m8 with its bleed, and the pass-gate driver
     parameter real k_5 = 1e-5 from (0:inf);
@@ -76,9 +81,11 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
     parameter real al_p = 2 from [1:2.5];
     parameter real sg_p = 0 from [0:0.5];
     parameter real kr = 0.04 from [0:inf);
-    parameter real c_gs = 1e-12 from [0:inf);
-    parameter real c_gd = 0.1e-12 from [0:inf);
-    parameter real c_db = 0.3e-12 from [0:inf);
+    // capacitance matrix of the pass gate and drain against vin
+    parameter real c_pg_pg = 0.6e-12;
+    parameter real c_pg_out = 0;
+    parameter real c_out_pg = 0;
+    parameter real c_out_out = 0.3e-12;
 
     // compensation: ladder from a to vout, load at a, miller around the pass device
     parameter real ra = 71e3 from (0:inf);
@@ -128,17 +135,16 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
         I(e, vss) <+ c_e * ddt(V(e, vss));
 
         I(vset, vss) <+ (V(vset, vss) - kb * V(e, vss) - vb0) / rb;
-        I(vset, vss) <+ c_vset * ddt(V(vset, vss));
-        I(vset, vout) <+ c_sv * ddt(V(vset, vout));
-        I(vset, a) <+ c_as * ddt(V(vset, a));
 
         i_c = mos(V(vout, vset), V(vout, a), k_c, vt_c, n_c, lam_c, al_c, sg_c, ut);
         I(vout, a) <+ i_c;
         i_b = ib * tanh(V(a, vss) / vk_b) * (1 + lam_b * V(a, vss));
         I(a, vss) <+ i_b;
-        I(a, vss) <+ c_a * ddt(V(a, vss));
-        I(a, vout) <+ c_av * ddt(V(a, vout));
         I(a_shift, a) <+ (V(a_shift, a) - vsh) / rsh + csh * ddt(V(a_shift, a));
+
+        I(a, vss) <+ ddt(c_a_a * V(a, vss) + c_a_vset * V(vset, vss) + c_a_vout * V(vout, vss));
+        I(vset, vss) <+ ddt(c_vset_a * V(a, vss) + c_vset_vset * V(vset, vss) + c_vset_vout * V(vout, vss));
+        I(vout, vss) <+ ddt(c_vout_a * V(a, vss) + c_vout_vset * V(vset, vss) + c_vout_vout * V(vout, vss));
 
         i_5 = mos(V(sm5, gm5), V(sm5, m), k_5, vt_5, n_5, lam_5, al_5, sg_5, ut);
         I(sm5, m) <+ i_5;
@@ -155,9 +161,8 @@ module tetrel(vin, vout, sns, vref, vss, pg_drv, pg, a_shift, gm5, sm5, a, e, vs
         I(vin, vout) <+ i_p;
         i_r = kr * mos(V(vin, pg), V(vin, pg), k_p, vt_p, n_p, lam_p, al_p, sg_p, ut);
         I(vin, pg) <+ i_r;
-        I(vin, pg) <+ c_gs * ddt(V(vin, pg));
-        I(pg, vout) <+ c_gd * ddt(V(pg, vout));
-        I(vout, vin) <+ c_db * ddt(V(vout, vin));
+        I(pg, vin) <+ ddt(c_pg_pg * V(pg, vin) + c_pg_out * V(vout, vin));
+        I(vout, vin) <+ ddt(c_out_pg * V(pg, vin) + c_out_out * V(vout, vin));
 
         I(a, vss) <+ V(a, vss) / ra + ca * ddt(V(a, vss));
         I(a, x1) <+ V(a, x1) / rz1;

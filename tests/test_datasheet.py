@@ -217,6 +217,16 @@ def test_stability_map_worst_margins():
         np.testing.assert_allclose(worst["shunt"][1e-2], [[1e-11, 30]])
 
 
+def test_stability_map_with_its_header_lines_and_failures(tmp_path):
+    path = tmp_path / "stability_map.csv"
+    path.write_text("# written by the map generator\n"
+                    "corner,temp_c,iload_a,cload_f,pm_outer_deg,pm_shunt_deg,fc_outer_hz,fc_shunt_hz,failure\n"
+                    "tt,27,1e-4,1e-11,88,50,3e3,1e6,\n"
+                    "ss,-40,1e-4,1e-11,nan,nan,nan,nan,no unity crossing\n")
+    points = datasheet.read_stability_map(path)
+    assert [(point.corner, point.pm_shunt_deg) for point in points] == [("tt", 50.0)]
+
+
 def test_garbled_or_missing_stability_map_fails(tmp_path):
     with pytest.raises(MeasurementError, match="stability_map_garbled.csv:3: not a number"):
         datasheet.read_stability_map(CASES / "stability_map_garbled.csv")

@@ -25,28 +25,36 @@ let ash_op = v(a_shift)
 wrdata fvf_op.txt vm_op i5_op ash_op
 
 alter vgm ac = 1
-ac dec 10 1k 1g
+ac dec 10 1k 30g
 let ig = i(vgm)
 let hm = v(xdut.m)
 wrdata fvf_gm5.txt ig hm
 alter vgm ac = 0
 
-* node a and the mc gate, with the currents that reach the held neighbours
+* node a, the mc gate and vout in turn, with the currents of all three
 alter va ac = 1
 ac dec 10 1k 100meg
 let ia = i(va)
-let iout = i(vout)
 let iset = i(vset)
-wrdata fvf_ya.txt ia iout iset
+let iout = i(vout)
+wrdata fvf_drive_a.txt ia iset iout
 alter va ac = 0
 
 alter vset ac = 1
 ac dec 10 1k 100meg
+let ia = i(va)
 let iset = i(vset)
 let iout = i(vout)
-let ia = i(va)
-wrdata fvf_yset.txt iset iout ia
+wrdata fvf_drive_vset.txt ia iset iout
 alter vset ac = 0
+
+alter vout ac = 1
+ac dec 10 1k 100meg
+let ia = i(va)
+let iset = i(vset)
+let iout = i(vout)
+wrdata fvf_drive_vout.txt ia iset iout
+alter vout ac = 0
 
 alter vpg ac = 1
 ac dec 10 1k 100meg

@@ -21,7 +21,8 @@ wrdata pass_ac.txt ig id
 alter vpg ac = 0
 alter vout ac = 1
 ac dec 10 1k 100meg
+let ig = i(vpg)
 let id = i(vout)
-wrdata pass_out.txt id
+wrdata pass_out.txt ig id
 .endc
 .end
