@@ -463,3 +463,46 @@ ss_cold, 105 C, with two of the six start-up runs over 1.26 V.
 Fix: none yet. The row stands as unmet with its best figure. A fix must lower the envelope of
 the kicks (an earlier cut of the sink, or a faster recovery of PG after it lets go) and be
 judged over several steps and seeds.
+
+Model: the pass device's current law
+------------------------------------
+
+Model bench at tt on the extracted leaves, first law: the pass array's sweep left 25 % rms on
+the log of the current, over the drain voltages of 0.1 V to 1.4 V, and 9 % within 0.15 V of
+the working drain voltage, so the fit refused it.
+
+Cause: the law was a square law with a mobility term (EKV interpolation with theta). The
+0.15 um pass device follows a current closer to the 1.4th power of its overdrive, and its
+threshold falls with drain voltage.
+
+Fix: the exponent alpha and a barrier-lowering term sigma replace theta, and each law is fitted
+over the currents that the loop uses. The pass fit leaves 2.3 % rms at tt.
+
+Model: shunt margin at 10 pF and 10 mA
+--------------------------------------
+
+Model bench at tt: pm_shunt 68.2 deg on the model against 33.2 deg on the transistors at 10 pF
+and 10 mA, where the shunt loop crosses near 56 MHz. The other points agreed within 13 deg.
+
+Cause: every capacitance of the control block was measured to AC ground and placed to ground.
+The gate of Mc sees VOUT through its gate-source capacitance and the follower's 4 kOhm, so at
+tens of megahertz VSET follows VOUT, and Mc's drain takes a transcapacitive current from its
+gate that the reciprocal capacitors did not carry.
+
+Fix: the capacitances of A, VSET and VOUT in the control block and of PG and VOUT at the pass
+device are taken as matrices, each node driven in turn with the others held, transcapacitances
+included. Margin at the same point after the fix: 47.7 deg with node-to-node capacitors, and
+46.3 deg against 44.1 deg at ff_hot with the matrices.
+
+Model: no regulated state at ss_cold
+------------------------------------
+
+Model bench at ss_cold: the load step began from VOUT near 0 V (4.2 V of undershoot) and the
+loop bench refused an operating point at 37 nV.
+
+Cause: the model has no start-up circuit, so VOUT at 0 V with the pass device off is a second
+dc state, and fixed starting guesses (PG 0.8 V below VIN) led Newton into it when the pass
+device needs 1.27 V of gate drive.
+
+Fix: the starting guesses are the node voltages solved along the shunt loop from the fitted
+laws at the deck's load current (model/extract.py, regulated_state).

@@ -306,7 +306,8 @@ def name_run(folder, report, root=ROOT, configuration=(CONFIG,)):
 
     # the layout scripts, the configuration and the post scripts shape the figures but carry no
     # digest, so the commit named is the last one that changed any of them too
-    sources = committed + ["layout"] * built + list(configuration) + ["meas", ":(exclude)meas/datasheet.py"]
+    sources = committed + ["layout"] * built + list(configuration) + ["meas", "model", ":(exclude)meas/datasheet.py",
+                                                                      ":(exclude)model/map.py"]
     commit = git(root, "log", "-1", "--format=%h", "HEAD", "--", *dict.fromkeys(sources)).decode().strip()
     if not commit:
         raise MeasurementError("no commit holds the inputs of the run")

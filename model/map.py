@@ -84,7 +84,7 @@ def draw(path, rows, caption):
         axis.set_xlabel("load capacitance (F)")
         axis.set_title(f"{loop} loop")
     axes[0].set_ylabel("load current (mA)")
-    figure.colorbar(mesh, ax=axes, label="worst phase margin (deg)")
+    figure.colorbar(mesh, ax=axes, label="worst margin of nine corners (deg)")
     figure.suptitle(caption, fontsize=7)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)

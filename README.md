@@ -93,6 +93,18 @@ with one M8 finger fewer and M8b at 27 um to match, a ratio of 3.5) is caught by
 of signoff/tetrel_fvf.toml (bench/blocks/fvf_mirror.sp), the current gain from M5 onto PG, which
 must lie within 3.7 to 4.3.
 
+## Model
+
+model/tetrel.va is a Verilog-A model of the regulator (doc/model.rst), compiled with OpenVAF
+by its bench. The bench `model` of signoff/tetrel.toml takes every parameter from block
+simulations at the same corner on the extracted leaves (model/decks, model/extract.py,
+model/fit.py), then runs the load step, the output impedance and the loop bench on the model
+and on the transistors. The rows model_undershoot, model_pm_outer and model_pm_shunt hold the
+two together, and model_mirror (bench `model_fit`) holds the fitted mirror gain, which the fault
+mirror_unit_missing moves out of its range. `make stability-map` runs the model over 51 load
+capacitances and nine load currents at nine corners (bench/map.toml) and writes
+doc/stability_map.csv and doc/plots/stability_map.png.
+
 ## Results
 
 `make datasheet` writes the table below, the datasheet's electrical characteristics and its
@@ -144,8 +156,8 @@ as listed in `signoff/pending`.
 
 ## Running
 
-Tetrel needs ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy,
-pytest and matplotlib, and `signoff`, the project's sign-off command, which runs every bench at every
+Tetrel needs ngspice, Magic, OpenVAF, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy,
+scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which runs every bench at every
 corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off.
 
@@ -163,6 +175,10 @@ block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make crossings` runs the corner crossings that CI leaves out and rewrites doc/crossings.rst
 (about six minutes, and a non-zero exit when a run fails or misses a limit).
 
+`make stability-map` runs bench/map.toml (about 15 minutes on 8 cores) and writes the map's
+table and picture with model/map.py, failures included; its last lines give the worst margin of
+each loop and where it lies.
+
 `make datasheet` reads the last `signoff run` in build/signoff/tetrel (`make` runs it, and
 `RUN=folder` names another run folder) and simulates nothing. It refuses a run whose inputs in
 report.json differ from the files committed at HEAD, names the run by the last commit that
@@ -176,3 +192,4 @@ table above.
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: results at the corner crossings, written by `make crossings`
 - doc/datasheet.rst: the datasheet, with the characteristics and curves that `make datasheet` writes
+- doc/model.rst: the behavioural model, its parameters and the stability map
