@@ -300,6 +300,12 @@ def compare(env):
                 row[f"fc_{loop_name}_{name}_hz"] = crossover
         rows.append(row)
     write_csv(folder / "margins.csv", rows)
+    for row in rows:
+        load = spice_value(row["iload"])
+        point = f"{row['cload']}_" + (f"{load * 1e6:g}u" if load < 1e-3 else f"{load * 1e3:g}m")
+        for loop_name in ("outer", "shunt"):
+            print_figure(f"pm_{loop_name}_{point}_deg", row[f"pm_{loop_name}_model_deg"])
+            print_figure(f"pm_{loop_name}_{point}_transistor_deg", row[f"pm_{loop_name}_transistors_deg"])
     for loop_name in ("outer", "shunt"):
         model_pm = np.array([row[f"pm_{loop_name}_model_deg"] for row in rows])
         transistor_pm = np.array([row[f"pm_{loop_name}_transistors_deg"] for row in rows])
