@@ -144,6 +144,18 @@ limit, and the current into a short is not a row. When the short is released the
 back as in a loaded start-up, with the recovery time and peak of the rows short_recovery and
 short_recovery_peak.
 
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+model/tetrel.va models the regulator with the ports of tetrel_ldo_open, for a system
+simulation of the PLL supply or a stability check at a load capacitance or current between the
+points of the sign-off. Its parameters come from block simulations at one corner. The bench
+`model` writes them to parameters.json and compares the model with the transistors (rows
+model_undershoot, model_pm_outer and model_pm_shunt). The phase-margin figure adds the worst
+margins of its stability map as thin lines labelled model (doc/stability_map.csv, written by
+`make stability-map`). The model's equations, its parameters and the blocks they come from are
+in the reference page Behavioural model.
+
 What is not covered
 ~~~~~~~~~~~~~~~~~~~
 
@@ -163,8 +175,8 @@ characteristics.
 - Extraction keeps capacitance only, so no row sees wire resistance. The rows simulate the
   leaves, each extracted alone and joined by the top cell's schematic, and the wiring of the
   assembled top is simulated only in its own configuration's output row.
-- The row model_undershoot compares the Verilog-A model with the transistors, and stands as
-  not measured until the model and its bench exist. Where the model's stability map exists,
-  the phase-margin figure adds its worst margins as thin lines labelled model, and its caption
-  says so.
+- The Verilog-A model (Behavioural model) carries no noise, no supply rejection of its own
+  blocks beyond their fitted laws, and no start-up circuit, so it stands for the transistors in
+  the load step, the output impedance and the loop margins only. Its stability map is a model
+  figure, made at nine corners from block simulations at each one.
 - The stretch rows noise_stretch and psrr_100k gate nothing. The table gives their status.

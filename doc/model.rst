@@ -51,7 +51,7 @@ model/extract.py reads them and model/fit.py fits them.
      - Simulation
    * - tetrel_bias
      - NBIAS, PBIAS
-     - 300 us transient after a 10 us supply ramp; the other decks hold these voltages
+     - 300 us transient after a 10 us supply ramp, whose end values the other decks hold
    * - tetrel_div
      - rdt, rdb
      - operating point with SNS at 1.2 V
@@ -60,25 +60,25 @@ model/extract.py reads them and model/fit.py fits them.
      - admittance at A and at PG from 1 Hz to 1 GHz with VOUT grounded
    * - tetrel_ea
      - imax, gm_ea, vos, rout_ea, c_e
-     - FB from 0.55 V to 0.65 V against E held from 0.5 V to VIN - 0.45 V; admittance at E
+     - FB from 0.55 V to 0.65 V against E held from 0.5 V to VIN - 0.45 V, and the admittance at E
    * - tetrel_gbuf
      - kb, vb0, rb
      - E from 0.3 V to 1.7 V with -2 uA to 2 uA drawn from VSET
    * - tetrel_fvf
      - Mc law, ib, vk_b, lam_b
-     - A against VSET with M5 off; the rows with VSET above VIN give the sink alone
+     - A against VSET with M5 off, where the rows with VSET above VIN give the sink alone
    * - tetrel_fvf
      - M5 law, M7 law, ibl
      - M5 gate sweep at two source voltages, with V(M) read inside the block
    * - tetrel_fvf
      - M8 law, rpg, ifl
-     - PG sweep at eleven M5 drives; M5 off gives the resistor and the floor
+     - PG sweep at eleven M5 drives, where M5 off gives the resistor and the floor
    * - tetrel_fvf
      - vsh, capacitance matrix, c_g5, c_m, c_pgd
      - operating point and admittances at the model's own 1 mA state
    * - tetrel_pass
      - pass law, kr, capacitance matrix
-     - PG from 0 V to 1.8 V against VOUT from 0 V to 1.5 V; admittances at the model's 1 mA state
+     - PG from 0 V to 1.8 V against VOUT from 0 V to 1.5 V, and admittances at the model's 1 mA state
 
 Each law is fitted to the currents that the loop uses (the pass device from 30 uA to 50 mA
 within 0.3 V of its working drain voltage, Mc from 1 uA to 0.3 mA, M5 and the mirror from

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
 from meas.post import E_BELOW_INPUT, E_FLOOR
 from meas.spicedata import MeasurementError, column, read_wrdata
@@ -27,7 +27,6 @@ REPLICA_LOW, REPLICA_HIGH = 1e-6, 1e-3
 CONTROL_LOW, CONTROL_HIGH = 1e-6, 3e-4
 DRIVE_LOW, DRIVE_HIGH = 0.3e-6, 1e-3
 BAND = (1e4, 1e6)
-POLE_TOLERANCE = 0.02
 
 
 def thermal_voltage(temp_c):
@@ -231,31 +230,6 @@ def small_signal(values, point, ut):
     }
 
 
-def mirror_pole(frequency, response):
-    """Pole of the mirror node from v(m) against the m5 gate, fitted as h0 (1 - s/z) / (1 + s/p):
-    m5's gate-drain capacitance feeds the gate through as a right-half-plane zero."""
-    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
-    if frequency.size < 4 or frequency.shape != response.shape or not np.all(np.isfinite(response)):
-        raise MeasurementError("the mirror response is empty, short or not finite")
-    lag = np.abs(np.angle(response / response[0], deg=True))
-    if lag.max() < 30:
-        raise MeasurementError("the mirror response never lags by 30 deg within the sweep")
-    start = [np.log(frequency[np.argmax(lag > 30)]), np.log(frequency[-1])]
-    s = 2j * np.pi * frequency
-    low = response[0].real
-
-    def residual(x):
-        model = low * (1 - s / (2 * np.pi * np.exp(x[1]))) / (1 + s / (2 * np.pi * np.exp(x[0])))
-        error = (model - response) / np.abs(response)
-        return np.concatenate([error.real, error.imag])
-
-    result = least_squares(residual, start)
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    if not result.success or rms > POLE_TOLERANCE:
-        raise MeasurementError(f"the mirror response is not one pole and one zero ({rms:.3g} rms)")
-    return float(np.exp(result.x[0]))
-
-
 def fvf_capacitances(folder, values, ut):
     table, path = data(folder, "fvf_op.txt")
     vm = float(column(table, "vm_op", path)[0])
@@ -274,7 +248,7 @@ def fvf_capacitances(folder, values, ut):
     table, path = data(folder, "fvf_gm5.txt")
     frequency = column(table, "frequency", path)
     caps["c_g5"] = fit.capacitance(frequency, -column(table, "ig", path), BAND)
-    pole = mirror_pole(frequency, column(table, "hm", path))
+    pole = fit.fit_pole(frequency, column(table, "hm", path))["fp"]
     caps["c_m"] = mirror_conductance(values, vm, ut) / (2 * math.pi * pole)
     return caps, shift
 

@@ -295,9 +295,10 @@ def fit_ladder(frequency, admittance, guess):
 
 
 def fit_pole(frequency, response):
-    """One-pole response h0 / (1 + j f / fp) with h0 real, fitted on the complex error over |h|."""
+    """One pole with a right-half-plane zero, h0 (1 - j f / fz) / (1 + j f / fp) with h0 real,
+    fitted on the complex error over |h|; a lone pole leaves fz far above the sweep."""
     frequency, response = _spectrum(frequency, response)
-    _enough(frequency.size, 2)
+    _enough(frequency.size, 3)
     magnitude = np.abs(response)
     low = magnitude[0]
     if low == 0 or np.any(magnitude == 0):
@@ -308,14 +309,17 @@ def fit_pole(frequency, response):
 
     pair = [below[0], below[0] - 1]
     fp = np.exp(np.interp(np.log(low / np.sqrt(2)), np.log(magnitude[pair]), np.log(frequency[pair])))
-    start = [np.sign(response[0].real) or 1.0, np.log(fp)]
+    top = np.log(frequency[-1] * 1e6)
+    start = [np.sign(response[0].real) or 1.0, np.log(fp), top - np.log(10)]
 
     def residual(x):
-        error = (x[0] * low / (1 + 1j * frequency / np.exp(x[1])) - response) / magnitude
+        model = x[0] * low * (1 - 1j * frequency / np.exp(x[2])) / (1 + 1j * frequency / np.exp(x[1]))
+        error = (model - response) / magnitude
         return np.concatenate([error.real, error.imag])
 
-    x = _solve(residual, start, -np.inf, np.inf, POLE_TOLERANCE, "pole fit")
-    return {"h0": float(x[0] * low), "fp": float(np.exp(x[1]))}
+    x = _solve(residual, start, [-np.inf, -np.inf, np.log(frequency[0])], [np.inf, np.inf, top],
+               POLE_TOLERANCE, "pole fit")
+    return {"h0": float(x[0] * low), "fp": float(np.exp(x[1])), "fz": float(np.exp(x[2]))}
 
 
 def capacitance(frequency, admittance, band=None):

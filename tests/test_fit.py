@@ -300,6 +300,16 @@ def test_fit_pole_recovers_either_sign():
         assert found["fp"] == pytest.approx(2e6, rel=0.01)
 
 
+def test_fit_pole_recovers_a_pole_beside_a_feedthrough_zero():
+    frequency = np.logspace(3, 10.5, 76)
+    s = 2j * np.pi * frequency
+    response = (-1e-3 + s * 20e-15) / (2.5e-3 + s * 0.26e-12)
+    found = fit.fit_pole(frequency, response)
+    assert found["h0"] == pytest.approx(-0.4, rel=0.01)
+    assert found["fp"] == pytest.approx(2.5e-3 / (2 * np.pi * 0.26e-12), rel=0.01)
+    assert found["fz"] == pytest.approx(1e-3 / (2 * np.pi * 20e-15), rel=0.01)
+
+
 def test_fit_pole_refuses_two_poles():
     response = -3 / ((1 + 1j * POLE_FREQUENCY / 2e6) * (1 + 1j * POLE_FREQUENCY / 6e6))
     with pytest.raises(MeasurementError, match="rms residual"):

@@ -179,23 +179,3 @@ def test_map_refuses_a_garbled_corner_and_an_empty_map(tmp_path):
         stability_map.collect(tmp_path, ["tt"])
     with pytest.raises(MeasurementError, match="no point"):
         stability_map.worst([map_row("tt", 1e-4, 1e-11, "nan", "nan", "no operating point")], "outer")
-
-
-def test_mirror_pole_from_the_phase_lag_with_a_feedthrough_zero():
-    frequency = np.logspace(3, 10.5, 76)
-    s = 2j * np.pi * frequency
-    response = (-1e-3 + s * 20e-15) / (2.5e-3 + s * (0.24e-12 + 20e-15))
-    expected = 2.5e-3 / (2 * np.pi * 0.26e-12)
-    assert extract.mirror_pole(frequency, response) == pytest.approx(expected, rel=0.01)
-    assert extract.mirror_pole(frequency, -response) == pytest.approx(expected, rel=0.01)
-
-
-def test_mirror_pole_refuses_a_flat_or_garbled_response():
-    frequency = np.logspace(3, 9, 61)
-    with pytest.raises(MeasurementError, match="lags"):
-        extract.mirror_pole(frequency, np.full(61, -0.7 + 0j))
-    with pytest.raises(MeasurementError, match="finite"):
-        extract.mirror_pole(frequency, np.full(61, np.nan + 0j))
-    two = -1 / ((1 + 2j * np.pi * frequency / 1e6) * (1 + 2j * np.pi * frequency / 2e6))
-    with pytest.raises(MeasurementError, match="not one pole and one zero"):
-        extract.mirror_pole(frequency, two)

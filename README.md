@@ -176,7 +176,7 @@ block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 (about six minutes, and a non-zero exit when a run fails or misses a limit).
 
 `make stability-map` runs bench/map.toml (about 15 minutes on 8 cores) and writes the map's
-table and picture with model/map.py, failures included; its last lines give the worst margin of
+table and picture with model/map.py, failures included. Its last lines give the worst margin of
 each loop and where it lies.
 
 `make datasheet` reads the last `signoff run` in build/signoff/tetrel (`make` runs it, and
