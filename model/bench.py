@@ -113,7 +113,7 @@ def from_operating_point(text):
     ramp = "pwl(0 0 10u {vdd})"
     if ramp not in text or " uic" not in text:
         raise MeasurementError("the load-step deck no longer has its supply ramp")
-    return text.replace(ramp, "{vdd}").replace(" uic", "") + ""
+    return text.replace(ramp, "{vdd}").replace(" uic", "")
 
 
 def write_run(folder, deck_text, ldo_text, header, params=None, osdi=None, netlist=None):
@@ -134,15 +134,7 @@ def write_run(folder, deck_text, ldo_text, header, params=None, osdi=None, netli
 
 
 def ngspice(folder, deck="run.sp", timeout=TIMEOUT):
-    log = folder / "run.log"
-    with log.open("w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{folder}: ngspice ran longer than {timeout} s") from None
-    if result.returncode != 0 or extract.failed(log.read_text(errors="replace")):
-        raise MeasurementError(f"{folder}: ngspice failed, see {log}")
+    extract.ngspice(folder, deck, folder / "run.log", timeout)
 
 
 def zout_at(folder, frequency):

@@ -19,7 +19,6 @@ SHIFT_RESISTOR = 109e3
 SHIFT_CAPACITOR = 3.6e-12
 SHIFT_GUESS = 0.11
 DIVIDER_RESISTANCE = 120e3
-ROOM = 300.0
 FLOOR_A = 0.1
 SINK_KNEE = 0.05
 PASS_LOW, PASS_HIGH = 30e-6, 50e-3
@@ -43,13 +42,20 @@ def simulate(deck, folder, header, netlist, operating=None, timeout=300):
         values = " ".join(f"{name}={value:.9g}" for name, value in operating.items())
         (folder / "operating.spice").write_text(f".param {values}\n")
     shutil.copy(DECKS / deck, folder / deck)
-    log = folder / (Path(deck).stem + ".log")
+    ngspice(folder, deck, folder / (Path(deck).stem + ".log"), timeout)
+    return folder
+
+
+def ngspice(folder, deck, log, timeout):
+    """One batch run, one thread; a crash, a time-out or an error in the log fails."""
     with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{folder / deck}: ngspice ran longer than {timeout} s") from None
     if result.returncode != 0 or failed(log.read_text(errors="replace")):
         raise MeasurementError(f"{folder / deck}: ngspice failed, see {log}")
-    return folder
 
 
 def failed(log_text):
