@@ -398,7 +398,7 @@ def limit_text(row, unit=True):
 
 
 def summarise(row, values, status, typical_corner="tt"):
-    if row.bench == "model":
+    if row.bench in ("model", "model_fit"):
         source = "model"
     else:
         source = ", ".join(dict.fromkeys(NETLISTS[value.netlist] for value in values))

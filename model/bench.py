@@ -258,8 +258,8 @@ def load_table(env, params, osdi):
 def fitted(env):
     params, osdi = parameters(env)
     rows = load_table(env, params, osdi)
-    middle = next(row for row in rows if row["iload"] == 1e-3)
-    print_figure("mirror_gain", middle["mirror_gain"])
+    # the mirror is read at full load, where the bleed is a small part of its input
+    print_figure("mirror_gain", rows[-1]["mirror_gain"])
     for name in ("gm_c_s", "gm5_s", "f_mirror_hz", "f_pg_hz", "gm_pass_s"):
         print_figure(f"{name.rsplit('_', 1)[0]}_span", rows[-1][name] / rows[0][name])
 
