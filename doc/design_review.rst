@@ -228,8 +228,12 @@ scripts and the run folders of a clean-clone CI run. F1 to F10 are its findings.
    * - F10
      - A model with fixed drive parameters cannot show the light-load failure
      - medium
-     - Not built: belongs to the model stage
-     - listed as pending (model)
+     - Verilog-A model (Behavioural model) whose transistors follow one law from weak to strong
+       inversion, fitted to block simulations at each corner, so gm_c, the resistance at A, gm of
+       M5 and the mirror and pass-gate poles move with the load current; the stability map takes
+       its parameters from block simulations at each of its nine corners
+     - model_pm_outer and model_pm_shunt (own rows, 10 deg at most); model_fit prints the ratio
+       of each small-signal value from 10 mA to 0.1 mA (RESULTS_F10)
 
 The shunt margin at light load stays under 45 deg (pm_shunt 19.9 deg at ff_hot, 1 nF, 0.1 mA;
 pm_shunt_between 17.2 deg at ff_hot, 300 pF, 0.1 mA) after three recorded attempts, and is listed

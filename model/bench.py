@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ POINTS = [(cload, iload) for cload in ("10p", "1n", "100n", "1u") for iload in (
 TABLE_LOADS = (0.1e-3, 0.5e-3, 1e-3, 5e-3, 10e-3)
 ZOUT_LOAD = {"cload": "100p", "iload": "1m"}
 TIMEOUT = 900
+WORKERS = 3
 SETTLE_FIRST = "tran 1u 0.6m uic"
 SETTLE_LAST = "source settled.sp"
 
@@ -272,12 +274,20 @@ def compare(env):
     model = Regulator("model", folder, env["header"], model_ldo(params), state=state(params, env))
     transistors = Regulator("transistors", folder, env["header"], transistor_ldo(), netlist=env["netlist"])
 
-    undershoot = {name: side.load_step() for name, side in (("model", model), ("transistors", transistors))}
+    # the decks run side by side, each ngspice on one thread; signoff starts the command benches
+    # after the deck benches, so the cores are free by then
+    sides = {"model": model, "transistors": transistors}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        steps = {name: pool.submit(side.load_step) for name, side in sides.items()}
+        impedances = {name: pool.submit(side.zout) for name, side in sides.items()}
+        loops = {(point, name): pool.submit(side.margins, *point) for point in POINTS for name, side in sides.items()}
+        undershoot = {name: job.result() for name, job in steps.items()}
+        impedance = {name: job.result() for name, job in impedances.items()}
+        margins = {key: job.result() for key, job in loops.items()}
+
     print_figure("undershoot_mv", undershoot["model"])
     print_figure("undershoot_transistor_mv", undershoot["transistors"])
     print_figure("undershoot_error_pct", 100 * abs(undershoot["model"] / undershoot["transistors"] - 1))
-
-    impedance = {name: side.zout() for name, side in (("model", model), ("transistors", transistors))}
     for frequency, label in ((1e3, "1k"), (100e3, "100k")):
         print_figure(f"zout_{label}_ohm", impedance["model"][frequency])
         print_figure(f"zout_{label}_transistor_ohm", impedance["transistors"][frequency])
@@ -285,9 +295,8 @@ def compare(env):
     rows = []
     for cload, iload in POINTS:
         row = {"cload": cload, "iload": iload}
-        for name, side in (("model", model), ("transistors", transistors)):
-            margins = side.margins(cload, iload)
-            for loop_name, (margin, crossover) in margins.items():
+        for name in sides:
+            for loop_name, (margin, crossover) in margins[((cload, iload), name)].items():
                 row[f"pm_{loop_name}_{name}_deg"] = margin
                 row[f"fc_{loop_name}_{name}_hz"] = crossover
         rows.append(row)
