@@ -232,8 +232,11 @@ scripts and the run folders of a clean-clone CI run. F1 to F10 are its findings.
        inversion, fitted to block simulations at each corner, so gm_c, the resistance at A, gm of
        M5 and the mirror and pass-gate poles move with the load current; the stability map takes
        its parameters from block simulations at each of its nine corners
-     - model_pm_outer and model_pm_shunt (own rows, 10 deg at most); model_fit prints the ratio
-       of each small-signal value from 10 mA to 0.1 mA (RESULTS_F10)
+     - model_pm_outer and model_pm_shunt (own rows, 10 deg at most): 2.8 deg and 9.0 deg at
+       worst (ff_hot). From 0.1 mA to 10 mA the model's gm of M5 rises 12 to 16 times, the
+       mirror and pass-gate poles 14 to 43 times and gm of the pass device 19 to 21 times; gm_c
+       stays within 12 % and the resistance at A rises 1.5 times at ff_hot, since Mc now holds
+       0.23 V or more there (model_fit, signoff run at 572fc54)
 
 The shunt margin at light load stays under 45 deg (pm_shunt 19.9 deg at ff_hot, 1 nF, 0.1 mA;
 pm_shunt_between 17.2 deg at ff_hot, 300 pF, 0.1 mA) after three recorded attempts, and is listed

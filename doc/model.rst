@@ -111,3 +111,54 @@ load capacitances from 10 pF to 1 uF (ten a decade) and nine load currents from 
 10 mA (four a decade). model/map.py writes doc/stability_map.csv and
 doc/plots/stability_map.png, whose first lines and caption name the run, and prints the worst
 margin of each loop and where it lies.
+
+Results
+-------
+
+From the signoff run at commit 572fc54 (model against the extracted leaves at the same corner)
+and from the run of bench/map.toml at the same commit (model only):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Load-step undershoot, model against transistors (mV)
+     - 45.45 / 45.46
+     - 44.18 / 41.45
+     - 45.56 / 48.09
+   * - model_undershoot (%)
+     - 0.01
+     - 6.6
+     - 5.3
+   * - Output impedance at 1 kHz, model against transistors (Ohm)
+     - 0.91 / 0.80
+     - 0.99 / 0.83
+     - 0.85 / 0.98
+   * - Output impedance at 100 kHz, model against transistors (Ohm)
+     - 11.2 / 11.3
+     - 10.8 / 10.1
+     - 10.7 / 11.5
+   * - model_pm_outer, largest difference (deg)
+     - 0.5
+     - 0.3
+     - 2.8
+   * - model_pm_shunt, largest difference (deg)
+     - 4.7
+     - 3.7
+     - 9.0
+   * - model_mirror, mirror gain at 10 mA
+     - 3.93
+     - 3.97
+     - 3.97
+
+The fault mirror_unit_missing (one M8 unit fewer) gives a fitted mirror gain of 3.44 to 3.47,
+outside the row's 3.7 to 4.3. Over the map's 4131 points every point has an operating point and
+a unity crossing. The worst outer-loop margin is 71.8 deg (ff, 105 C, 0.1 mA, 1 uF) and the
+worst shunt-loop margin 14.5 deg (ff, 105 C, 0.1 mA, 500 pF), where the transistors also miss
+pm_shunt_between (16.2 deg at 300 pF). The map's row map_pm_shunt is therefore failed, and the
+shunt margin stays under 45 deg at light load in every corner of the map (20.1 deg to 34.0 deg
+worst at the other eight).

@@ -570,6 +570,16 @@ def read_stability_map(path):
     return points
 
 
+def map_run(path):
+    """The run that the map's table names in its first lines."""
+    with Path(path).open() as stream:
+        header = " ".join(line[1:].strip() for line in stream if line.startswith("#"))
+    found = re.search(r"run of (\S+) at ([0-9a-f]{7,}), ([0-9-]+ [0-9:]+ UTC)", header)
+    if not found:
+        return "the map's table names no run"
+    return f"the map is from the model run of {found[1]} at commit {found[2]} ({found[3]})"
+
+
 def lowest(points):
     """Lowest value at each load current and capacitance over the other conditions: for each
     current, an array of (capacitance, value) rows in rising capacitance."""
@@ -719,7 +729,9 @@ def pm_plot(folder, config, values, root):
                 axes.semilogx(curve[:, 0], curve[:, 1], "-" if loop == "shunt" else "--", linewidth=0.6,
                               color=colours[match[0]] if match else "grey", label=label)
                 label = None
-        model = " Thin lines, labelled model, give the worst margins of the model's stability map."
+        model = (" Thin lines, labelled model, give the worst margins over the corners of the model's stability map, "
+                 "in the colour of the same load current or in grey at the map's other currents; "
+                 + map_run(root / STABILITY_MAP) + ".")
     axes.xaxis.set_major_formatter(matplotlib.ticker.EngFormatter(unit="F"))
     caption = ("Phase margin of the shunt loop (solid) and of the outer loop (dashed) against load capacitance, "
                f"the worst of {join_words(config.corner_names)} at each point, for each load current." + model)

@@ -274,3 +274,12 @@ def test_missing_psrr_data_fails(tmp_path):
     shutil.rmtree(tmp_path / "spec/psrr/ss_cold_cload_10p_iload_10m_vdd_1.62")
     with pytest.raises(MeasurementError, match="no psrr run at ss_cold cload=10p iload=10m vdd=1.62"):
         datasheet.psrr_curves(tmp_path, setup, setup.rows[0])
+
+
+def test_map_run_is_read_from_the_table_header(tmp_path):
+    path = tmp_path / "stability_map.csv"
+    path.write_text("# written by model/map.py (make stability-map) from the model run of bench/map.toml at "
+                    "1a2b3c4, 2026-12-22 16:37 UTC, verdict FAIL\ncorner,temp_c\n")
+    assert datasheet.map_run(path) == "the map is from the model run of bench/map.toml at commit 1a2b3c4 (2026-12-22 16:37 UTC)"
+    path.write_text("corner,temp_c\n")
+    assert datasheet.map_run(path) == "the map's table names no run"

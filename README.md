@@ -113,7 +113,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit a695f42 (2026-12-22 14:03 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit 572fc54 (2026-12-22 17:51 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -131,7 +131,7 @@ scripts. The rows from startup_loaded on are the project's own.
 | output_error_mismatch | 3 % or less | 0.40316 % | tt iload=10m sample 10 | extracted | met |
 | quiescent | 150 uA or less | 99.802 uA | tt | extracted | met |
 | startup | 300 us or less | 209.47 us | ss_cold temp=105 | extracted | met |
-| model_undershoot | 20 % or less | not measured |  |  | not measured |
+| model_undershoot | 20 % or less | 6.593 % | ss_cold | model | met |
 | noise_stretch | 20 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
 | psrr_100k | 30 dB or more | 21.803 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
 | startup_loaded | 300 us or less | 158.07 us | ss_cold temp=-40 | extracted | met |
@@ -145,6 +145,9 @@ scripts. The rows from startup_loaded on are the project's own.
 | mc_headroom | 0.15 V or more | 0.21409 V | ff_hot iload=0 | extracted | met |
 | sink_headroom | 0.15 V or more | 0.23117 V | ss_cold iload=10m | extracted | met |
 | startup_sink_off | 53 uV or less | 0.03117 uV | tt iload=0 sample 21 | extracted | met |
+| model_mirror | 3.7 to 4.3 | 3.9316 | tt | model | met |
+| model_pm_outer | 10 deg or less | 2.7548 deg | ff_hot | model | met |
+| model_pm_shunt | 10 deg or less | 9.015 deg | ff_hot | model | met |
 
 <!-- end of results table -->
 
