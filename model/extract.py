@@ -26,6 +26,7 @@ REPLICA_LOW, REPLICA_HIGH = 1e-6, 1e-3
 CONTROL_LOW, CONTROL_HIGH = 1e-6, 3e-4
 DRIVE_LOW, DRIVE_HIGH = 0.3e-6, 1e-3
 BAND = (1e4, 1e6)
+LAW_KEYS = {"k": "k", "vt": "vt", "n": "n", "lam": "lam", "alpha": "al", "sigma": "sg"}
 
 
 def thermal_voltage(temp_c):
@@ -145,8 +146,7 @@ def pass_device(folder, vdd, ut):
 
 
 def renamed(law, suffix):
-    keys = {"k": "k", "vt": "vt", "n": "n", "lam": "lam", "alpha": "al", "sigma": "sg"}
-    return {f"{keys[name]}_{suffix}": value for name, value in law.items() if name in keys}
+    return {f"{LAW_KEYS[name]}_{suffix}": value for name, value in law.items() if name in LAW_KEYS}
 
 
 def fvf(folder, vdd, ut):
@@ -194,8 +194,17 @@ def fvf(folder, vdd, ut):
 
 def law(values, suffix):
     """The MOS law parameters of one device of the model."""
-    keys = {"k": "k", "vt": "vt", "n": "n", "lam": "lam", "alpha": "al", "sigma": "sg"}
-    return {name: values[f"{key}_{suffix}"] for name, key in keys.items()}
+    return {name: values[f"{key}_{suffix}"] for name, key in LAW_KEYS.items()}
+
+
+def sink_current(values, v):
+    """I_B at node a, as the model has it."""
+    return values["ib"] * math.tanh(v / values["vk_b"]) * (1 + values["lam_b"] * v)
+
+
+def mirror_input(values, vm, ut):
+    """Current into the mirror node: the m7 diode and the bleed."""
+    return float(fit.mos_current(vm, vm, ut=ut, **law(values, "7"))) + values["ibl"] * math.tanh(vm / SINK_KNEE)
 
 
 def slope(function, x, step=1e-4):
@@ -203,8 +212,7 @@ def slope(function, x, step=1e-4):
 
 
 def mirror_conductance(values, vm, ut):
-    mirror = law(values, "7")
-    return slope(lambda v: fit.mos_current(v, v, ut=ut, **mirror) + values["ibl"] * math.tanh(v / SINK_KNEE), vm)
+    return slope(lambda v: mirror_input(values, v, ut), vm)
 
 
 def mirror_gain(values, vm, ut):
@@ -217,10 +225,9 @@ def small_signal(values, point, ut):
     control, drive, passing = law(values, "c"), law(values, "5"), law(values, "p")
     vout, vin = point["vout"], point["vin"]
     current = lambda parameters, vgs, vds: float(fit.mos_current(vgs, vds, ut=ut, **parameters))
-    sink = lambda v: values["ib"] * math.tanh(v / values["vk_b"]) * (1 + values["lam_b"] * v)
     vsg_c, vsd_c = vout - point["vset"], vout - point["a"]
     vsg_p, vsd_p = vin - point["pg"], vin - vout
-    g_a = slope(lambda v: current(control, vsg_c, v), vsd_c) + slope(sink, point["a"]) + 1 / values["ra"]
+    g_a = slope(lambda v: current(control, vsg_c, v), vsd_c) + slope(lambda v: sink_current(values, v), point["a"]) + 1 / values["ra"]
     g_m = mirror_conductance(values, point["m"], ut)
     g_pg = 1 / values["rpg"] + values["kr"] * slope(lambda v: current(passing, v, v), vsg_p) \
         + slope(lambda v: current(law(values, "8"), point["m"], v), point["pg"])
@@ -290,11 +297,11 @@ def regulated_state(values, vdd, iload, ut):
         pg = vdd - vsg_p
         sink = (vdd - pg) / values["rpg"] + values["kr"] * current("p", vsg_p, vsg_p) - values["ifl"]
         vm = root(lambda v: current("8", v, pg) - sink, 0.0, vdd)
-        drive = current("7", vm, vm) + values["ibl"] * math.tanh(vm / SINK_KNEE)
+        drive = mirror_input(values, vm, ut)
         vsg_5 = root(lambda v: current("5", v, vout - vm) - drive, 0.0, vout)
         gate = vout - vsg_5
         a = gate - values["vsh"]
-        load_a = values["ib"] * math.tanh(a / values["vk_b"]) * (1 + values["lam_b"] * a) + a / values["ra"]
+        load_a = sink_current(values, a) + a / values["ra"]
         vsg_c = root(lambda v: current("c", v, vout - a) - load_a, 0.0, vout)
     except ValueError:
         raise MeasurementError(f"the model has no regulated state with {iload:g} A at {vdd:g} V") from None
