@@ -467,7 +467,8 @@ judged over several steps and seeds.
 Model: the pass device's current law
 ------------------------------------
 
-Model bench at tt on the extracted leaves, first law: the pass array's sweep left 25 % rms on
+Scratch run of the model's extraction at tt on the extracted leaves (netlists of the signoff run
+at a695f42), first law, before the model was committed: the pass array's sweep left 25 % rms on
 the log of the current, over the drain voltages of 0.1 V to 1.4 V, and 9 % within 0.15 V of
 the working drain voltage, so the fit refused it.
 
@@ -481,7 +482,8 @@ over the currents that the loop uses. The pass fit leaves 2.3 % rms at tt.
 Model: shunt margin at 10 pF and 10 mA
 --------------------------------------
 
-Model bench at tt: pm_shunt 68.2 deg on the model against 33.2 deg on the transistors at 10 pF
+``signoff sim signoff/tetrel.toml model --corner tt`` with the model as first committed (9716680):
+pm_shunt 68.2 deg on the model against 33.2 deg on the transistors at 10 pF
 and 10 mA, where the shunt loop crosses near 56 MHz. The other points agreed within 13 deg.
 
 Cause: every capacitance of the control block was measured to AC ground and placed to ground.
@@ -491,14 +493,18 @@ gate that the reciprocal capacitors did not carry.
 
 Fix: the capacitances of A, VSET and VOUT in the control block and of PG and VOUT at the pass
 device are taken as matrices, each node driven in turn with the others held, transcapacitances
-included. Margin at the same point after the fix: 47.7 deg with node-to-node capacitors, and
-46.3 deg against 44.1 deg at ff_hot with the matrices.
+included. Margin at the same point after the fix, in scratch runs of the model against the
+transistor figures of those signoff sims: 47.7 deg with node-to-node capacitors (tt), and 46.3 deg
+against 44.1 deg at ff_hot with the matrices (as committed in b429d43). The signoff run at 572fc54
+gives 9.0 deg as the largest difference over the twelve points.
 
 Model: no regulated state at ss_cold
 ------------------------------------
 
-Model bench at ss_cold: the load step began from VOUT near 0 V (4.2 V of undershoot) and the
-loop bench refused an operating point at 37 nV.
+Scratch run of the model at ss_cold on the extracted leaves, before the fix (committed with it in
+b429d43): the load
+step began from VOUT near 0 V (4.2 V of undershoot) and the loop bench refused an operating point
+at 37 nV.
 
 Cause: the model has no start-up circuit, so VOUT at 0 V with the pass device off is a second
 dc state, and fixed starting guesses (PG 0.8 V below VIN) led Newton into it when the pass
