@@ -69,5 +69,13 @@ ac dec 20 1 1g
 let x = v(gm5)
 let y = v(a) - v(vout)
 wrdata shunt_v.txt x y
+
+* stage responses along the shunt loop: m5 to the mirror node, mirror to the pass gate, pass gate
+* to the output, output to a (mc and the ladder), a to the m5 gate (level shift)
+let m = v(xldo.xcore.xfvf.m)
+let a_core = v(xldo.xcore.a) - v(vout)
+let a_shift = v(a) - v(vout)
+let drive = v(gm5) - v(sm5)
+wrdata shunt_stages.txt drive m v(pg) v(vout) a_core a_shift
 .endc
 .end

@@ -43,3 +43,26 @@ def phase_margin(frequency, ratio):
         if worst is None or margin < worst[0]:
             worst = (margin, f_cross)
     return worst
+
+
+def stage_lags(frequency, responses, at):
+    """Phase lag of each stage at one frequency, in degrees, from its ideal sign.
+
+    responses maps a stage name to (complex transfer from its input node to its output node,
+    True where the stage inverts). The reference is the sign and not the low-frequency phase,
+    because below the outer crossover the outer loop still acts on every node of the shunt loop.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise over two points or more")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep")
+    lags = {}
+    for name, (response, inverting) in responses.items():
+        response = np.asarray(response, dtype=complex)
+        if response.shape != frequency.shape or np.any(response == 0):
+            raise MeasurementError(f"stage {name}: no response over the sweep")
+        phase = np.degrees(np.unwrap(np.angle(response)))
+        lag = (180.0 if inverting else 0.0) - np.interp(np.log10(at), np.log10(frequency), phase)
+        lags[name] = float((lag + 180.0) % 360.0 - 180.0)
+    return lags

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import signals
-from .middlebrook import phase_margin, return_ratio
+from .middlebrook import phase_margin, return_ratio, stage_lags
 from .runcheck import checked_run_folder
 from .spicedata import MeasurementError, column, print_figure, read_wrdata
 
@@ -78,10 +78,23 @@ def loop_margins(folder):
     return margins
 
 
+def shunt_stages(folder, crossover):
+    """Lag of each stage of the shunt loop at its crossover; they add up to 180 deg less the margin."""
+    data, path = load(folder, "shunt_stages.txt")
+    drive, mirror, gate, vout, a_core, a_shift = (column(data, name, path) for name in
+                                                  ("drive", "m", "v(pg)", "v(vout)", "a_core", "a_shift"))
+    responses = {"mirror": (mirror / drive, True), "pg": (gate / mirror, True), "output": (vout / gate, True),
+                 "ladder": (a_core / vout, False), "shift": (a_shift / a_core, False)}
+    return stage_lags(column(data, "frequency", path), responses, crossover)
+
+
 def loop(folder):
-    for loop_name, (margin, crossover) in loop_margins(folder).items():
+    margins = loop_margins(folder)
+    for loop_name, (margin, crossover) in margins.items():
         print_figure(f"pm_{loop_name}_deg", margin)
         print_figure(f"fc_{loop_name}_hz", crossover)
+    for stage, lag in shunt_stages(folder, margins["shunt"][1]).items():
+        print_figure(f"lag_{stage}_deg", lag)
 
 
 def noise(folder):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.middlebrook import phase_margin, return_ratio
+from meas.middlebrook import phase_margin, return_ratio, stage_lags
 from meas.spicedata import MeasurementError
 
 FREQUENCY = np.logspace(0, 9, 901)
@@ -87,3 +87,27 @@ def test_positive_feedback_and_missing_crossing_fail():
         phase_margin(FREQUENCY, -two_pole(100, 1e3, 1e6))
     with pytest.raises(MeasurementError, match="never crosses"):
         phase_margin(FREQUENCY[:300], two_pole(1e6, 1e6, 1e9)[:300])
+
+
+def test_stage_lags_read_each_pole_against_its_sign():
+    frequency = np.logspace(0, 9, 181)
+    pole = 1 / (1 + 1j * frequency / 1e6)
+    responses = {"inverting": (-pole, True), "plain": (pole * pole, False), "flat": (np.full(181, 3 + 0j), False)}
+    lags = stage_lags(frequency, responses, 1e6)
+    assert lags["inverting"] == pytest.approx(45, abs=0.2)
+    assert lags["plain"] == pytest.approx(90, abs=0.4)
+    assert lags["flat"] == pytest.approx(0, abs=1e-9)
+
+
+def test_stage_lags_with_the_wrong_sign_read_far_off():
+    frequency = np.logspace(0, 9, 181)
+    pole = 1 / (1 + 1j * frequency / 1e6)
+    lag = stage_lags(frequency, {"swapped": (pole, True)}, 1e6)["swapped"]
+    assert abs(lag) > 130
+
+
+@pytest.mark.parametrize("response, at", [(np.zeros(181, complex), 1e6), (np.ones(90, complex), 1e6),
+                                          (np.ones(181, complex), 1e10)])
+def test_stage_lags_refuse_a_missing_response_or_frequency(response, at):
+    with pytest.raises(MeasurementError):
+        stage_lags(np.logspace(0, 9, 181), {"stage": (response, False)}, at)
