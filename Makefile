@@ -10,9 +10,11 @@ RUN ?= build/signoff/tetrel
 
 .PHONY: all test check sim pending block crossings layout blocks datasheet stability-map
 
-all:
-	signoff run $(CONFIG) || true
-	@cat build/signoff/tetrel/spec/table.md
+# the table is printed whatever the verdict, and make exits with signoff's status
+all: layout
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	cat build/signoff/tetrel/spec/table.md || [ $$status -ne 0 ] || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -164,8 +164,11 @@ scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, whi
 corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off.
 
-    python3 -m pip install -r requirements.txt && make    # every bench at every corner, then the results table
+    python3 -m pip install -r requirements.txt && make    # layout, every bench at every corner, results table
     make check                                            # measurement tests, pending list, then signoff run
+
+`make` builds the layout before it runs signoff, prints the results table whatever the verdict,
+and exits with the status of `signoff run`, so SIGNOFF OPEN passes and a failed run does not.
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing, and
 `make test` runs the measurement tests alone, and `make block DECK=ea_gm.sp CORNER=tt` runs one
