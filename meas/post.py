@@ -12,6 +12,8 @@ HEADROOM = 0.15
 E_FLOOR, E_BELOW_INPUT = 0.5, 0.45
 VSET_FLOOR = 0.3
 TRANSIENT_OP = "Note: Transient op started"
+# a level that moves more than 1 mV in the 10 us before an edge is refused as not settled
+LEVEL_WINDOW, LEVEL_FLAT = 10e-6, 1e-3
 BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
           "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass.",
           "start": ".xstart."}
@@ -120,6 +122,20 @@ def psrr(folder):
         print_figure(figure, -20 * np.log10(signals.magnitude_at(frequency, ratio, at)))
 
 
+def read_times(folder, name, count):
+    """Edge times that a deck wrote with echo, refused unless there are count of them, rising."""
+    path = folder / name
+    if not path.is_file():
+        raise MeasurementError(f"{name} is missing")
+    try:
+        times = [float(word) for word in path.read_text().split()]
+    except ValueError:
+        raise MeasurementError(f"{name}: not a list of times") from None
+    if len(times) != count or not all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise MeasurementError(f"{name}: found {path.read_text().strip()!r}, expected {count} in rising order")
+    return times
+
+
 def step_undershoot(folder):
     """Undershoot of the load step in millivolts."""
     data, path = load(folder, "load_step.txt")
@@ -131,8 +147,23 @@ def step_undershoot(folder):
     return 1e3 * signals.undershoot(time, vout, step, 20e-6)
 
 
+def step_release(folder):
+    """Highest output after the load step's release, and its rise over the level held before."""
+    data, path = load(folder, "load_step.txt")
+    time = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    release, = read_times(folder, "release_start.txt", 1)
+    level = signals.steady_value(time, vout, release - LEVEL_WINDOW, release, flat=LEVEL_FLAT)
+    _, after = signals.window(time, vout, release, time[-1])
+    peak = float(after.max())
+    return peak, peak - level
+
+
 def load_step(folder):
     print_figure("undershoot_mv", step_undershoot(folder))
+    peak, rise = step_release(folder)
+    print_figure("release_peak_v", peak)
+    print_figure("overshoot_mv", 1e3 * rise)
 
 
 def quiescent(folder):

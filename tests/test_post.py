@@ -181,3 +181,48 @@ def test_missing_leaf_is_refused(tmp_path):
     text = ".subckt tetrel_a a\nXm1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n"
     with pytest.raises(MeasurementError, match="lacks tetrel_b"):
         runcheck.check_transistors(write_cells(tmp_path, text), ["tetrel_a", "tetrel_b"], set())
+
+
+def step_trace(time, steps, start=1.2):
+    """Output that ramps over 1 us from its held level by a peak deviation, then decays to a final
+    level with a time constant; steps holds (edge, peak, tau, final)."""
+    vout = np.full_like(time, start)
+    held = start
+    for edge, peak, tau, final in steps:
+        after = time >= edge
+        ramp = np.clip((time[after] - edge) / 1e-6, 0, 1)
+        decay = np.exp(-np.clip(time[after] - edge - 1e-6, 0, None) / tau)
+        vout[after] = np.where(ramp < 1, held + ramp * (final + peak - held), final + peak * decay)
+        held = final
+    return vout
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def write_load_step(folder, undershoot, rise, release="760e-6\n", recovery=3e-6):
+    time = np.linspace(0, 820e-6, 41001)
+    vout = step_trace(time, [(700e-6, -undershoot, recovery, 1.2), (760e-6, rise, 5e-6, 1.2)])
+    env = write_run(folder, "load_step.txt", time, vout)
+    (folder / "step_start.txt").write_text("700e-6\n")
+    if release is not None:
+        (folder / "release_start.txt").write_text(release)
+    return env
+
+
+@pytest.mark.parametrize("undershoot, rise", [(0.045, 0.06), (0.06, 0.045)])
+def test_load_step_undershoot_and_release(tmp_path, undershoot, rise):
+    figures = figures_of(run(["load_step"], write_load_step(tmp_path, undershoot, rise)))
+    assert figures["undershoot_mv"] == pytest.approx(1e3 * undershoot, rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(1e3 * rise, rel=1e-3)
+    assert figures["release_peak_v"] == pytest.approx(1.2 + rise, abs=1e-5)
+
+
+@pytest.mark.parametrize("release, recovery, message", [
+    (None, 3e-6, "release_start.txt is missing"), ("7.6e-4 oops\n", 3e-6, "not a list of times"),
+    ("760e-6 820e-6\n", 3e-6, "expected 1 in rising order"), ("760e-6\n", 200e-6, "not settled")])
+def test_load_step_release_refuses_missing_or_unsettled_input(tmp_path, release, recovery, message):
+    result = run(["load_step"], write_load_step(tmp_path, 0.045, 0.06, release, recovery))
+    assert result.returncode == 1 and message in result.stderr, result.stderr
