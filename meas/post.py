@@ -12,8 +12,15 @@ HEADROOM = 0.15
 E_FLOOR, E_BELOW_INPUT = 0.5, 0.45
 VSET_FLOOR = 0.3
 TRANSIENT_OP = "Note: Transient op started"
+SETTLE_BAND = 0.01
 # a level that moves more than 1 mV in the 10 us before an edge is refused as not settled
 LEVEL_WINDOW, LEVEL_FLAT = 10e-6, 1e-3
+SINK_DEGENERATION = 530.0
+SINK_NODE = "v(xldo.xldo.xcore.xstart.ss_deg)"
+# edges of the steps bench in order, named by the load before them; the 10 mA to 5 mA edge
+# only sets up the release from 5 mA
+STEP_EDGES = (("from_100u", "dip"), ("from_10m", "release"), ("from_0", "dip"),
+              (None, None), ("from_5m", "release"))
 BLOCKS = {"ea": ".xea.", "divider": ".xdiv.", "fvf": ".xfvf.", "bias": ".xbias.",
           "buffer": ".xgbuf.", "compensation": ".xcomp.", "pass": ".xpass.",
           "start": ".xstart."}
@@ -42,12 +49,16 @@ def dc(folder):
     print_figure("sink_uv", 1e6 * float(np.max(np.abs(sink))))
 
 
-def check_operating_point(folder):
+def check_dc_search(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no run log to show how the operating point was found")
     if TRANSIENT_OP in log.read_text(errors="replace"):
         raise MeasurementError("the operating point came from the transient fallback, not from the dc search")
+
+
+def check_operating_point(folder):
+    check_dc_search(folder)
     operating, path = load(folder, "op.txt")
     vout, vin, a, e, vset = (float(column(operating, name, path)[0])
                              for name in ("v(vout)", "v(vin)", "a_op", "e_op", "vset_op"))
@@ -166,6 +177,59 @@ def load_step(folder):
     print_figure("overshoot_mv", 1e3 * rise)
 
 
+def held_level(time, vout, edge, name):
+    """Output held before an edge, refused unless it is settled and near 1.2 V."""
+    try:
+        level = signals.steady_value(time, vout, edge - LEVEL_WINDOW, edge, flat=LEVEL_FLAT)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+    if abs(level - NOMINAL_OUTPUT) > 0.03 * NOMINAL_OUTPUT:
+        raise MeasurementError(f"{name}: the output rests at {level:.4g} V, more than 3 % from {NOMINAL_OUTPUT} V")
+    return level
+
+
+def load_steps(time, vout, edges):
+    """Dip or release peak and settling time of each step named in STEP_EDGES."""
+    ends = list(edges[1:]) + [time[-1]]
+    levels = [held_level(time, vout, edge, f"before the edge at {edge * 1e6:g} us") for edge in edges]
+    levels.append(held_level(time, vout, ends[-1], "at the end of the trace"))
+    results = {}
+    for (name, kind), edge, end, final in zip(STEP_EDGES, edges, ends, levels[1:]):
+        if name is None:
+            continue
+        keep = time <= end
+        settle = signals.settle_time(time[keep], vout[keep], edge, final, SETTLE_BAND)
+        if kind == "dip":
+            results[name] = (kind, signals.undershoot(time, vout, edge, end - edge, LEVEL_WINDOW), settle)
+        else:
+            _, segment = signals.window(time, vout, edge, end)
+            results[name] = (kind, float(segment.max()), settle)
+    return results
+
+
+def steps(folder):
+    check_dc_search(folder)
+    data, path = load(folder, "steps.txt")
+    time = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    sink = column(data, SINK_NODE, path)
+    edges = read_times(folder, "step_edges.txt", len(STEP_EDGES))
+    results = load_steps(time, vout, edges)
+    dips = {name: value for name, (kind, value, _) in results.items() if kind == "dip"}
+    peaks = {name: value for name, (kind, value, _) in results.items() if kind == "release"}
+    print_figure("dip_mv", 1e3 * max(dips.values()))
+    for name, value in dips.items():
+        print_figure(f"dip_{name}_mv", 1e3 * value)
+    print_figure("release_peak_v", max(peaks.values()))
+    for name, value in peaks.items():
+        print_figure(f"release_{name}_v", value)
+    print_figure("settle_us", 1e6 * max(settle for _, _, settle in results.values()))
+    for name, (_, _, settle) in results.items():
+        print_figure(f"settle_{name}_us", 1e6 * settle)
+    _, sink = signals.window(time, sink, edges[0], time[-1])
+    print_figure("sink_peak_ua", 1e6 * float(sink.max()) / SINK_DEGENERATION)
+
+
 def quiescent(folder):
     data, path = load(folder, "quiescent.txt")
     time = column(data, "time", path)
@@ -212,7 +276,7 @@ def startup_load(folder):
 
 BENCHES = {"dc": dc, "loop": loop, "noise": noise, "psrr": psrr,
            "load_step": load_step, "quiescent": quiescent, "startup": startup,
-           "startup_load": startup_load}
+           "startup_load": startup_load, "steps": steps}
 
 
 def main(argv=None):

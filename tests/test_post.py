@@ -183,6 +183,11 @@ def test_missing_leaf_is_refused(tmp_path):
         runcheck.check_transistors(write_cells(tmp_path, text), ["tetrel_a", "tetrel_b"], set())
 
 
+EDGES = (20e-6, 270e-6, 370e-6, 620e-6, 680e-6)
+EDGES_TEXT = (CASES / "step_edges.txt").read_text()
+SINK_NODE = "v(xldo.xldo.xcore.xstart.ss_deg)"
+
+
 def step_trace(time, steps, start=1.2):
     """Output that ramps over 1 us from its held level by a peak deviation, then decays to a final
     level with a time constant; steps holds (edge, peak, tau, final)."""
@@ -197,9 +202,100 @@ def step_trace(time, steps, start=1.2):
     return vout
 
 
+def write_steps(folder, time, vout, sink, edges=EDGES_TEXT):
+    env = write_run_folder(folder)
+    lines = [f" time v(vout) {SINK_NODE}"] + [f" {t:.9e} {v:.9e} {s:.9e}" for t, v, s in zip(time, vout, sink)]
+    (folder / "steps.txt").write_text("\n".join(lines) + "\n")
+    if edges is not None:
+        (folder / "step_edges.txt").write_text(edges)
+    return env
+
+
 def figures_of(result):
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_steps_dips_releases_and_settling(tmp_path, first, second):
+    dips, rises, taus = (-0.15, -0.09), (0.10, 0.05), (4e-6, 2e-6)
+    time = np.linspace(0, 740e-6, 37001)
+    # the no-load segment rests 3 mV high, so the dip from 0 is measured from 1.203 V
+    steps = [(EDGES[0], dips[first], taus[first], 1.2), (EDGES[1], rises[first], taus[second], 1.203),
+             (EDGES[2], dips[second], taus[second], 1.2), (EDGES[3], 0.02, 1e-6, 1.2),
+             (EDGES[4], rises[second], taus[first], 1.2)]
+    vout = step_trace(time, steps)
+    sink = np.where(np.abs(time - 380e-6) < 1e-6, 0.0265, 1e-6)
+    figures = figures_of(run(["steps"], write_steps(tmp_path, time, vout, sink)))
+
+    def settle(peak, tau, final=1.2):
+        return 1e6 * (1e-6 + tau * np.log(abs(peak) / (0.01 * final)))
+
+    expected_dips = {"from_100u": -1e3 * dips[first], "from_0": 3 - 1e3 * dips[second]}
+    expected_peaks = {"from_10m": 1.203 + rises[first], "from_5m": 1.2 + rises[second]}
+    expected_settles = {"from_100u": settle(dips[first], taus[first]),
+                        "from_10m": settle(rises[first], taus[second], 1.203),
+                        "from_0": settle(dips[second], taus[second]),
+                        "from_5m": settle(rises[second], taus[first])}
+    for name, value in expected_dips.items():
+        assert figures[f"dip_{name}_mv"] == pytest.approx(value, rel=1e-3)
+    assert figures["dip_mv"] == pytest.approx(max(expected_dips.values()), rel=1e-3)
+    for name, value in expected_peaks.items():
+        assert figures[f"release_{name}_v"] == pytest.approx(value, abs=1e-5)
+    assert figures["release_peak_v"] == pytest.approx(max(expected_peaks.values()), abs=1e-5)
+    for name, value in expected_settles.items():
+        assert figures[f"settle_{name}_us"] == pytest.approx(value, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(max(expected_settles.values()), rel=2e-3)
+    assert figures["sink_peak_ua"] == pytest.approx(50, rel=1e-3)
+
+
+def plain_steps(folder, **changes):
+    time = np.linspace(0, 740e-6, 37001)
+    steps = [(EDGES[0], -0.1, 5e-6, 1.2), (EDGES[1], 0.1, 5e-6, 1.2), (EDGES[2], -0.1, 5e-6, 1.2),
+             (EDGES[3], 0.02, 5e-6, 1.2), (EDGES[4], 0.05, 5e-6, 1.2)]
+    for index, step in changes.get("steps", {}).items():
+        steps[index] = step
+    vout = step_trace(time, steps, changes.get("start", 1.2))
+    return write_steps(folder, time, vout, np.zeros_like(time), changes.get("edges", EDGES_TEXT))
+
+
+def test_steps_from_plain_trace_passes(tmp_path):
+    figures = figures_of(run(["steps"], plain_steps(tmp_path)))
+    assert figures["dip_mv"] == pytest.approx(100, rel=1e-3)
+    assert figures["sink_peak_ua"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"steps": {0: (EDGES[0], -0.1, 200e-6, 1.2)}}, "before the edge at 270 us: not settled"),
+    ({"steps": {4: (EDGES[4], 0.05, 200e-6, 1.2)}}, "end of the trace: not settled"),
+    ({"start": 1.04, "steps": {0: (EDGES[0], -0.1, 5e-6, 1.04)}}, "rests at 1.04 V"),
+    ({"edges": None}, "step_edges.txt is missing"),
+    ({"edges": (CASES / "step_edges_garbled.txt").read_text()}, "not a list of times"),
+    ({"edges": "20e-6 270e-6 370e-6 620e-6\n"}, "expected 5 in rising order"),
+    ({"edges": "20e-6 370e-6 270e-6 620e-6 680e-6\n"}, "expected 5 in rising order"),
+    ({"edges": "20e-6 270e-6 370e-6 620e-6 nan\n"}, "expected 5 in rising order")])
+def test_steps_refuses_unsettled_or_garbled_input(tmp_path, changes, message):
+    result = run(["steps"], plain_steps(tmp_path, **changes))
+    assert result.returncode == 1 and message in result.stderr, result.stderr
+    assert "=" not in result.stdout
+
+
+def test_steps_refuses_missing_sink_nan_and_transient_fallback(tmp_path):
+    env = plain_steps(tmp_path)
+    text = (tmp_path / "steps.txt").read_text()
+    (tmp_path / "steps.txt").write_text(text.replace(SINK_NODE, "v(sink)"))
+    result = run(["steps"], env)
+    assert result.returncode == 1 and "no column" in result.stderr
+    lines = text.splitlines()
+    lines[1000] = " ".join(lines[1000].split()[:2] + ["nan"])
+    (tmp_path / "steps.txt").write_text("\n".join(lines) + "\n")
+    result = run(["steps"], env)
+    assert result.returncode == 1 and "nan" in result.stderr
+    (tmp_path / "steps.txt").write_text(text)
+    (tmp_path / "run.log").write_text((CASES / "op_fallback.log").read_text())
+    result = run(["steps"], env)
+    assert result.returncode == 1 and "transient fallback" in result.stderr
+    assert "=" not in result.stdout
 
 
 def write_load_step(folder, undershoot, rise, release="760e-6\n", recovery=3e-6):
