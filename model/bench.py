@@ -36,12 +36,13 @@ MODEL_WRAPPERS = """\
 nmodel VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 A E VSET M FB tetrel_va
 .ends tetrel_core_model
 
-.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
+.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 VSET VSNS VREF_START
 xcore VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 tetrel_core_model
+rset VSET VSS 1e9
 .ends tetrel_ldo_open
 
 .subckt tetrel_ldo VIN VOUT SNS VREF VSS
-xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT tetrel_ldo_open
+xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT VSET VSET VREF tetrel_ldo_open
 .ends tetrel_ldo
 """
 
