@@ -47,7 +47,7 @@ r metal1 4460 4732 4540 4960
 v via1 4474 4860 4526 4940
 r metal2 4455 4850 4545 4950
 
-# release path under mbl
+# release path under mbl, vss bars joined
 set mn [fingers mn sky130_fd_pr__nfet_01v8 4 0.5 1 2568 3500 {M VSS} VSS]
 set mrb [fingers mrb sky130_fd_pr__nfet_01v8 2 2 1 3290 3600 {BU VSS} VSS]
 r metal2 2800 [lindex [dict get $mrb VSS] 0] 2900 [lindex [dict get $mrb VSS] 1]
