@@ -49,7 +49,7 @@ alter fsource gain = -1
 op
 let a_op = v(xldo.xcore.a)
 let e_op = v(xldo.xcore.e)
-let vset_op = v(xldo.xcore.vset)
+let vset_op = v(vset)
 wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 
 alter vouter ac = 1

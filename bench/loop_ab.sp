@@ -1,15 +1,12 @@
-tetrel loop_ab: both loops with a class-ab path held at part of its conduction
+tetrel loop_ab: both loops with the release path held at part of its conduction
 .include ../cells/tetrel_ldo.spice
 
 vsup vin 0 {vdd}
 vref vref 0 {vref}
-xldo vin vout sns vref 0 pg pg a gm5 sm5 vset vsns vref_start tetrel_ldo_open
+xldo vin vout sns vref 0 pg pg a gm5 sm5 vset vsns vref tetrel_ldo_open
 
-* class-ab holds: the start-up comparator's reference raised (abpath 1, the pass-gate pull-down), or
-* the release sensor's gate lowered (abpath -1, the mirror steal); abshare is the share of conduction
-vrefhold vref_start vref dc 0
+* class-ab hold: the release sensor's gate lowered from vset, abshare the share of its conduction
 vsnshold vset vsns dc 0
-vabpath abpath 0 {abpath}
 vabshare abshare 0 {abshare}
 cl vout 0 {cload}
 * electronic load: constant current above 1 V, resistive below, so the transient that finds the
@@ -48,56 +45,48 @@ source settled.sp
 set wr_singlescale
 set wr_vecnames
 
-* hold by bisection on the offset, reading m5's current through rtie
-* the pull-down's share is the part of m5's idle current that it takes over; the steal's share is
-* its part of the extra m5 current at a 0.3 V offset, where the release sensor is fully on
+* hold: the release sensor's gate is swept down from vset in 5 mV steps, each point solved from
+* the one before, and the first offset whose steal reaches the share of the steal at 0.3 V is kept;
+* the state there becomes the .nodeset lines of a second copy, so that the held operating point comes
+* from the dc search and not from the transient fallback
 op
-let m5_idle = (v(vout) - v(sm5)) / 1e-3
-let path = v(abpath)
-let share = v(abshare)
-let low = 0
-let high = 0.15
-let steal_full = 1
-if path < 0
-  let high = 0.3
-  alter vsnshold dc = 0.3
-  op
-  let steal_full = (v(vout) - v(sm5)) / 1e-3 - m5_idle
-end
-let step = 0
-while step < 14
-  let middle = (low + high) / 2
-  if path > 0
-    alter vrefhold dc = $&middle
-  else
-    alter vsnshold dc = $&middle
+let found = (v(vout) - v(sm5)) / 1e-3
+set m5_idle = $&found
+let found = v(abshare)
+set share = $&found
+dc vsnshold 0 0.3 0.005
+let m5 = (v(vout) - v(sm5)) / 1e-3
+let found = m5[60] - ($m5_idle)
+set steal_full = $&found
+set pick = 60
+set index = 60
+repeat 59
+  let found = $index - 1
+  set index = $&found
+  let steal = m5[$index] - ($m5_idle)
+  if steal >= $share * $steal_full
+    set pick = $index
   end
-  op
-  let m5 = (v(vout) - v(sm5)) / 1e-3
-  let reached = (m5 - m5_idle) / steal_full
-  if path > 0
-    let reached = 1 - m5 / m5_idle
-  end
-  if reached > share
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
 end
-if path > 0
-  alter vrefhold dc = $&high
-else
-  alter vsnshold dc = $&high
-end
+let found = $pick * 0.005
+set offset = $&found
+dc vsnshold 0 $offset 0.005
+echo loop_ab: held state found
+wrnodev held.ic
+shell sed -i -e s/^.ic/.nodeset/ held.ic
+shell cp run.sp held.sp
+shell sed -i -e /^.control/Q -e 1rheld.ic held.sp
+source held.sp
+set wr_singlescale
+set wr_vecnames
+alter vsnshold dc = $offset
 op
 let m5 = (v(vout) - v(sm5)) / 1e-3
+let m5_idle = $m5_idle
+let steal_full = $steal_full
 let reached = (m5 - m5_idle) / steal_full
-if path > 0
-  let reached = 1 - m5 / m5_idle
-end
-let offset = high
-wrdata hold.txt m5_idle m5 reached offset
+let offset = $offset
+wrdata hold.txt m5_idle m5 steal_full reached offset
 
 op
 let vout_op = v(vout)
@@ -108,7 +97,7 @@ alter fsource gain = -1
 op
 let a_op = v(xldo.xcore.a)
 let e_op = v(xldo.xcore.e)
-let vset_op = v(xldo.xcore.vset)
+let vset_op = v(vset)
 wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 
 alter vouter ac = 1

@@ -135,7 +135,7 @@ def test_operating_point_without_node_voltages_fails(tmp_path):
 def test_dc_prints_headroom_and_sink(tmp_path):
     env = write_run_folder(tmp_path)
     time = np.linspace(0, 900e-6, 451)
-    names = ["time", "v(vout)", "v(xldo.pg)", "v(xldo.xldo.xcore.vset)", "v(xldo.xldo.xcore.e)",
+    names = ["time", "v(vout)", "v(xldo.pg)", "v(xldo.vset)", "v(xldo.xldo.xcore.e)",
              "v(xldo.xldo.xcore.a)", "v(xldo.xldo.xcore.xstart.ss_deg)"]
     values = [time, np.full_like(time, 1.2), np.full_like(time, 1.1), np.full_like(time, 0.64),
               np.full_like(time, 0.78), np.full_like(time, 0.9), np.where(time > 840e-6, -3e-6, 1e-3)]
@@ -322,3 +322,35 @@ def test_load_step_undershoot_and_release(tmp_path, undershoot, rise):
 def test_load_step_release_refuses_missing_or_unsettled_input(tmp_path, release, recovery, message):
     result = run(["load_step"], write_load_step(tmp_path, 0.045, 0.06, release, recovery))
     assert result.returncode == 1 and message in result.stderr, result.stderr
+
+
+def test_held_state_counts_only_the_log_past_the_hold(tmp_path):
+    direct = (CASES / "op_direct.log").read_text()
+    fallback = (CASES / "op_fallback.log").read_text()
+    (tmp_path / "run.log").write_text(fallback + post.HELD + "\n" + direct)
+    post.check_dc_search(tmp_path, after=post.HELD)
+    (tmp_path / "run.log").write_text(direct + post.HELD + "\n" + fallback)
+    with pytest.raises(MeasurementError, match="transient fallback"):
+        post.check_dc_search(tmp_path, after=post.HELD)
+    (tmp_path / "run.log").write_text(direct)
+    with pytest.raises(MeasurementError, match="never reached"):
+        post.check_dc_search(tmp_path, after=post.HELD)
+
+
+@pytest.mark.parametrize("idle, full", [(0.0, 1e-4), (2e-5, 0.0), (2e-5, -3e-6)])
+def test_hold_without_drive_or_steal_is_refused(tmp_path, idle, full):
+    (tmp_path / "hold.txt").write_text(" m5_idle m5 steal_full reached offset\n"
+                                       f" {idle} 5e-5 {full} 0.5 0.1\n")
+    with pytest.raises(MeasurementError, match="no hold"):
+        post.loop_ab(tmp_path)
+
+
+def test_hold_prints_its_share_and_steal_before_the_margins(tmp_path, capsys):
+    (tmp_path / "hold.txt").write_text(" m5_idle m5 steal_full reached offset\n"
+                                       " 2e-05 7e-05 1e-04 0.5 0.095\n")
+    with pytest.raises(MeasurementError):
+        post.loop_ab(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ab_share"]) == pytest.approx(0.5)
+    assert float(printed["ab_steal_ua"]) == pytest.approx(50)
+    assert float(printed["ab_offset_mv"]) == pytest.approx(95)
