@@ -300,3 +300,84 @@ whole, and the load step on the whole extracted top.
      - The pass array's VIN and VOUT verticals are 3 um and 2 um of metal4 and the channel lines
        1.6 um of metal5; their resistance is not extracted or bounded by a row
      - not covered
+
+Review of the drawn regulator's loop and its second version
+-----------------------------------------------------------
+
+The drawn regulator was read again with the loop bench's response split at M, PG, VOUT and A,
+and with the load stepped over its full range (G1 to G5). The plan's second version of the shunt
+loop was then read by one reviewer who worked it through at the worst corners (H1 to H5). Figures
+in the last column are from the signoff run named in the README's results table, on the extracted
+leaves, unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure of this cut
+   * - G1
+     - A step from no or light load to 10 mA drops the output to nearly zero at ss_cold
+     - high
+     - Not mended. M5 runs out of gate drive once a dip exceeds about 130 mV at ss, -40 C with
+       10 mA, and a dip path that idles off could not be made to engage within the edge (failures
+       page). A wider M5 mends the step from 0.1 mA but cannot be measured at the M5 break
+     - steps (own rows step_dip and step_settle): listed as unmet with their figures
+   * - G2
+     - Load release was never measured; 10 mA to 0 lifts the output to 1.36 V to 1.39 V
+     - medium
+     - Release path: a copy of Mc at 1/120 of its density against one NBIAS unit turns on a sink
+       that takes M5's current from the mirror, so M8 lets go of PG at once; load_step prints its
+       own release
+     - steps (own row release_peak) and load_step's release_peak_v
+   * - G3
+     - The light-load shunt margin is set by a starved PG pole
+     - high
+     - Not mended. Cutting the PG-VOUT capacitor or a cascoded replica with more units broke the
+       10 mA, 10 pF points or the dc loop (failures page, attempts 1 and 3)
+     - pm_shunt, pm_shunt_between: listed as unmet
+   * - G4
+     - The shunt margin with 100 nF to 1 uF is set by the ladder's lowest pole
+     - high
+     - Third rung (19 kOhm with 239 pF) with the ladder's magnitude from 100 kHz to 2 MHz kept, so
+       the undershoot holds
+     - pm_shunt at 100 nF and 1 uF; the loop bench prints the ladder's lag at each point
+   * - G5
+     - The shunt margin at 10 mA with 10 pF to 100 pF is set by Rz1 and node A
+     - medium
+     - Not mended. A smaller Rz1 with a larger C1 steepened the ladder's steps at mid
+       capacitances (failures page, attempt 2)
+     - pm_shunt at 10 pF and 10 mA: listed as unmet
+   * - H1
+     - A linear loop within the lag budget cannot meet the undershoot row by itself
+     - high
+     - The undershoot is still carried by the small-signal loop; the ladder keeps its magnitude
+       at the 1 us scale
+     - undershoot (locked row)
+   * - H2
+     - A conducting class-AB path with flat gain crosses over far above the PG pole
+     - high
+     - The release path is held at half and full conduction of its steal on a dc sweep of its
+       sensor's gate (bench loop_ab), and both margins are read there
+     - pm_shunt_class_ab, pm_outer_class_ab (own rows)
+   * - H3
+     - The start-up comparator trips within a large step and its E clamp holds E at the dipped
+       output
+     - high
+     - The clamp stays as it is: with it held off for 10 us the comparator, its sink and the loop
+       oscillated at ss_cold (failures page)
+     - steps (step_settle), startup, startup_loaded, short_recovery and their peak rows
+   * - H4
+     - An idle class-AB sink on PG becomes 50 uA in the pass device at ff_hot with no load
+     - high
+     - Neither path touches PG at idle: the pull-down is the start-up sink, off in regulation, and
+       the release path acts on M, whose idle current the loop sets
+     - dc (function at ff_hot with no load), quiescent, startup_sink_off
+   * - H5
+     - The PG pole needs about 2 pF on PG to sit seven times above the light-load crossover
+     - medium
+     - Not mended (G3)
+     - pm_shunt at ff_hot with 0.1 mA

@@ -512,3 +512,109 @@ device needs 1.27 V of gate drive.
 
 Fix: the starting guesses are the node voltages solved along the shunt loop from the fitted
 laws at the deck's load current (model/extract.py, regulated_state).
+
+Shunt margin with the second-version loop
+-----------------------------------------
+
+Scratch runs of the loop bench over 30 points a corner (10 pF to 1 uF, 0.1 mA, 1 mA and 10 mA)
+at tt, ss_cold and ff_hot, with the changed blocks as schematics and every other leaf extracted
+(netlists of ``signoff sim signoff/tetrel.toml loop`` at acb4ea4). The first line is the drawn
+second-version loop that the review started from. Lags are in degrees at the shunt crossover,
+printed by the loop bench for each stage (M5 to M, M to PG, PG to VOUT, VOUT to A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 38
+
+   * - Change
+     - Worst
+     - Misses
+     - Where and why
+   * - drawn loop: two rungs, 5.5 pF PG-VOUT
+     - 16.2 deg
+     - 36 of 90
+     - ff_hot, 300 pF, 0.1 mA: PG 41.4, ladder 31.1, output 85.2, mirror 5.9
+   * - 1. PG-VOUT cut to 1.8 pF
+     - -30.9 deg
+     - 41 of 90
+     - ss_cold, 10 pF, 10 mA: the crossover rises to 157 MHz and the ladder lags 108 deg (Rz1 with
+       the A-node capacitance); light load improves (ff_hot, 1 nF, 0.1 mA: 32.9 deg)
+   * - 2. and Rz1 halved with C1 doubled (0.95 kOhm, 120 pF), then a third rung of 30 kOhm with
+       200 pF
+     - 23.9 deg, then 28.3 deg
+     - 43 of 90
+     - the ladder's range from 71 kOhm to Rz1 doubles, so its steps steepen: 55 deg to 66 deg of
+       ladder lag at 10 nF to 1 uF; the load step's undershoot rose to 62 mV to 66 mV
+   * - 3. five replica units with a cascode whose gate is the M5 gate, so the replica's drain
+       follows VOUT at heavy load
+     - none
+     - every point
+     - the return ratio is negative at 1 Hz (-8 to -22): the cascode carries the M5 gate drive
+       into the replica current, a second loop of the wrong sign; no regulated state at 10 mA
+   * - third rung with the magnitude from 100 kHz to 2 MHz kept (1.86 kOhm, 58 pF; 6.6 kOhm,
+       68 pF; 19 kOhm, 239 pF), and the release path
+     - 17.6 deg
+     - 19 of 90
+     - ff_hot, 300 pF, 0.1 mA: PG 41.2, ladder 30.8, output 85.3, mirror 5.1; ss_cold, 10 pF,
+       10 mA: 35.9 deg, ladder 51.7, PG 40.8
+
+Cause: the three mechanisms of the review are separate, and each handle moves another. The
+ladder's range from Ra (71 kOhm, which the supply rejection at 1 kHz needs) to Rz1 must be spread
+over the span of crossovers, 10 kHz to 70 MHz; with 365 pF of MIM its first pole lies near 6 kHz,
+so its slope stays near half a decade a decade and its lag near 35 deg to 50 deg at mid
+capacitances. The light-load points are held by the pass-gate pole (54 uS of replica and resistor
+over about 7 pF), and the 5.5 pF that sets most of that capacitance is what holds 10 pF at 10 mA.
+A magnitude model of the ladder, checked against these runs within 1 deg, gave no ladder of up to
+800 pF with a worst point above 34 deg with the present pass gate.
+
+Fix: the third rung with the mid-band magnitude kept is adopted, since it halves the misses at
+100 nF to 1 uF without moving the undershoot. The light-load pass-gate pole and the 10 mA, 10 pF
+points stay open: pm_shunt and pm_shunt_between stand in the pending list with their figures from
+the signoff run.
+
+Class-ab pull-down that does not engage within the edge
+-------------------------------------------------------
+
+Scratch transients of the load steps (0.5 mA to 5 mA in 1 us, 100 pF) on the second attempt's
+ladder, with two dip paths that idle off: a sensor at 1/30 of Mc's density against a 0.5 uA sink
+driving a 250 uA sink on A, and the same sensor driving a PMOS into M. The undershoot was 62 mV to
+66 mV at every corner with either path, as without it.
+
+Cause: the sensor's drain must fall by a threshold of the PMOS that it drives, about 0.5 V, before
+anything conducts, and a 0.5 uA sink slews it too slowly for a dip that forms within the first
+half microsecond. A faster sensor, one whose gain is the mirror ratio times its own gm, puts a
+flat transconductance of a few millisiemens into the loop whenever it conducts, which is the
+fault the plan's review names.
+
+Fix: none in this version. The fast pull-down on a dip stays the start-up cell's comparator and
+sink, which fire at about 90 mV.
+
+Output collapse at ss_cold on a step from light load
+----------------------------------------------------
+
+Scratch transient of the steps bench at ss_cold, 100 pF (0.1 mA to 10 mA in 1 us): VOUT fell to
+0.05 V within half a microsecond while PG rose from 0.70 V to 0.84 V, and came back only after the
+start-up sink fired.
+
+Cause: M5 has its source on VOUT. At ss, -40 C with 10 mA it needs about 0.86 V of gate drive out
+of VOUT - V(A) - shift, which leaves some 130 mV of headroom. Once a dip exceeds that, M5 loses
+drive as VOUT falls, M8 lets go of PG, and the output falls further.
+
+Fix attempted: M5 twice as wide (80/0.5). From 0.1 mA the dip fell to 146 mV to 177 mV, but the loop
+bench then read a second unity crossing at 0.65 GHz to 0.9 GHz at every 10 mA point, where the
+voltage injection at the M5 gate is loaded by the doubled gate capacitance. Without a current
+injection at that break the margin cannot be read, so M5 stays at 40/0.5 and the row step_dip stays
+open.
+
+E clamp held off during load steps
+----------------------------------
+
+Scratch transient of the steps bench at ss_cold, 100 pF, with the E clamp's switch delayed by about
+10 us (a 0.12 uA discharge of 1.8 pF): after the step from 0.1 mA to 10 mA the output swung
+between 0.69 V and 1.05 V for 40 us and settled in 152 us, against 116 us with the clamp at once.
+
+Cause: with E left alone the comparator, its sink and the shunt loop form a relaxation
+oscillator at ss, -40 C with 10 mA, since the loop cannot hold 10 mA below about 1.1 V (previous
+entry) and the sink lets go above its threshold. The clamp stops it by lowering VSET.
+
+Fix: the clamp acts at once, as before.

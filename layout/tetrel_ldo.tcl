@@ -14,7 +14,7 @@ proc um {value} { expr {round($value * 200)} }
 # leaf origins (um)
 set origin [dict create \
     tetrel_ea {0 -103} tetrel_gbuf {200 -17} tetrel_fvf {240 -46} tetrel_pass {350 -12} tetrel_div {375 -42} \
-    tetrel_bias {0 54} tetrel_comp {-270 115} tetrel_start {440 102}]
+    tetrel_bias {0 54} tetrel_comp {-300 203} tetrel_start {440 102}]
 dict for {leaf xy} $origin {
     lassign $xy x y
     box [um $x] [um $y] [um $x] [um $y]
@@ -36,8 +36,8 @@ set pins {
     SNS tetrel_div -5 36 2 2    FB tetrel_div -0.585 39 2 2    VSS tetrel_div 4.5 36 2 2
     VSS tetrel_bias 3 -2.5 2 2    NBIAS tetrel_bias 11.77 -2.35 3 2.3    PBIAS tetrel_bias 37.27 -2.35 3 2.3
     VIN tetrel_bias 48.5 -2.5 2 2
-    A tetrel_comp 177.66 -61 4 4    VSS tetrel_comp 190 -61 4 4    PG tetrel_comp 250.35 -61 4 4
-    VOUT tetrel_comp -253.35 -61 4 4
+    A tetrel_comp -142.5 -102 4 4    VSS tetrel_comp -135 -102 4 4    PG tetrel_comp 101 -150 4 4
+    VOUT tetrel_comp 184.5 -45.8 2 2
     VREF tetrel_start -18.655 83.82 0.8 2    NBIAS tetrel_start -16.255 83.82 0.8 2
     PBIAS tetrel_start -13.855 83.82 0.8 2    VSET tetrel_start -11.455 83.82 0.8 2    FB tetrel_start -9.055 83.82 0.8 2
     VIN tetrel_start -17.455 -50.82 0.8 2    VOUT tetrel_start -15.055 -50.82 0.8 2    PG tetrel_start -12.655 -50.82 0.8 2

@@ -49,22 +49,16 @@ def dc(folder):
     print_figure("sink_uv", 1e6 * float(np.max(np.abs(sink))))
 
 
-def check_dc_search(folder, after=None):
-    """The operating point came from the dc search; with after, only the log past that line counts."""
+def check_dc_search(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no run log to show how the operating point was found")
-    text = log.read_text(errors="replace")
-    if after is not None:
-        if after not in text:
-            raise MeasurementError(f"{log}: no line '{after}', so the held state was never reached")
-        text = text.rsplit(after, 1)[1]
-    if TRANSIENT_OP in text:
+    if TRANSIENT_OP in log.read_text(errors="replace"):
         raise MeasurementError("the operating point came from the transient fallback, not from the dc search")
 
 
-def check_operating_point(folder, after=None):
-    check_dc_search(folder, after)
+def check_operating_point(folder):
+    check_dc_search(folder)
     operating, path = load(folder, "op.txt")
     vout, vin, a, e, vset = (float(column(operating, name, path)[0])
                              for name in ("v(vout)", "v(vin)", "a_op", "e_op", "vset_op"))
@@ -79,9 +73,9 @@ def check_operating_point(folder, after=None):
             raise MeasurementError(f"the operating point has {name} = {value:.3g} V, outside {low:.3g} V to {high:.3g} V")
 
 
-def loop_margins(folder, after=None):
+def loop_margins(folder):
     """Phase margin and crossover of the outer and the shunt loop."""
-    check_operating_point(folder, after)
+    check_operating_point(folder)
     margins = {}
     voltage, vpath = load(folder, "outer_v.txt")
     current, ipath = load(folder, "outer_i.txt")
@@ -107,33 +101,13 @@ def shunt_stages(folder, crossover):
     return stage_lags(column(data, "frequency", path), responses, crossover)
 
 
-def loop(folder, after=None):
-    margins = loop_margins(folder, after)
+def loop(folder):
+    margins = loop_margins(folder)
     for loop_name, (margin, crossover) in margins.items():
         print_figure(f"pm_{loop_name}_deg", margin)
         print_figure(f"fc_{loop_name}_hz", crossover)
     for stage, lag in shunt_stages(folder, margins["shunt"][1]).items():
         print_figure(f"lag_{stage}_deg", lag)
-
-
-HELD = "loop_ab: held state found"
-
-
-def loop_ab(folder):
-    """Both margins with the release path held, and the share of its steal that the hold reached.
-
-    The sweep that finds the hold may pass through states that need the transient fallback; only the
-    operating point of the held state and after must come from the dc search.
-    """
-    data, path = load(folder, "hold.txt")
-    idle, held, full, reached, offset = (float(column(data, name, path)[0])
-                                         for name in ("m5_idle", "m5", "steal_full", "reached", "offset"))
-    if idle <= 0 or full <= 0:
-        raise MeasurementError(f"m5 carries {idle:.3g} A idle and the full steal is {full:.3g} A: no hold")
-    print_figure("ab_share", reached)
-    print_figure("ab_steal_ua", 1e6 * (held - idle))
-    print_figure("ab_offset_mv", 1e3 * offset)
-    loop(folder, after=HELD)
 
 
 def noise(folder):
@@ -300,7 +274,7 @@ def startup_load(folder):
     print_figure("recover_us", 1e6 * signals.settle_time(time[later], vout[later], short_end, final, 0.01))
 
 
-BENCHES = {"dc": dc, "loop": loop, "loop_ab": loop_ab, "noise": noise, "psrr": psrr,
+BENCHES = {"dc": dc, "loop": loop, "noise": noise, "psrr": psrr,
            "load_step": load_step, "quiescent": quiescent, "startup": startup,
            "startup_load": startup_load, "steps": steps}
 

@@ -323,34 +323,3 @@ def test_load_step_release_refuses_missing_or_unsettled_input(tmp_path, release,
     result = run(["load_step"], write_load_step(tmp_path, 0.045, 0.06, release, recovery))
     assert result.returncode == 1 and message in result.stderr, result.stderr
 
-
-def test_held_state_counts_only_the_log_past_the_hold(tmp_path):
-    direct = (CASES / "op_direct.log").read_text()
-    fallback = (CASES / "op_fallback.log").read_text()
-    (tmp_path / "run.log").write_text(fallback + post.HELD + "\n" + direct)
-    post.check_dc_search(tmp_path, after=post.HELD)
-    (tmp_path / "run.log").write_text(direct + post.HELD + "\n" + fallback)
-    with pytest.raises(MeasurementError, match="transient fallback"):
-        post.check_dc_search(tmp_path, after=post.HELD)
-    (tmp_path / "run.log").write_text(direct)
-    with pytest.raises(MeasurementError, match="never reached"):
-        post.check_dc_search(tmp_path, after=post.HELD)
-
-
-@pytest.mark.parametrize("idle, full", [(0.0, 1e-4), (2e-5, 0.0), (2e-5, -3e-6)])
-def test_hold_without_drive_or_steal_is_refused(tmp_path, idle, full):
-    (tmp_path / "hold.txt").write_text(" m5_idle m5 steal_full reached offset\n"
-                                       f" {idle} 5e-5 {full} 0.5 0.1\n")
-    with pytest.raises(MeasurementError, match="no hold"):
-        post.loop_ab(tmp_path)
-
-
-def test_hold_prints_its_share_and_steal_before_the_margins(tmp_path, capsys):
-    (tmp_path / "hold.txt").write_text(" m5_idle m5 steal_full reached offset\n"
-                                       " 2e-05 7e-05 1e-04 0.5 0.095\n")
-    with pytest.raises(MeasurementError):
-        post.loop_ab(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["ab_share"]) == pytest.approx(0.5)
-    assert float(printed["ab_steal_ua"]) == pytest.approx(50)
-    assert float(printed["ab_offset_mv"]) == pytest.approx(95)
