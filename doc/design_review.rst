@@ -342,9 +342,11 @@ leaves, unless a scratch run is named.
    * - G4
      - The shunt margin with 100 nF to 1 uF is set by the ladder's lowest pole
      - high
-     - Third rung (19 kOhm with 239 pF) with the ladder's magnitude from 100 kHz to 2 MHz kept, so
-       the undershoot holds
-     - pm_shunt at 100 nF and 1 uF; the loop bench prints the ladder's lag at each point
+     - Not mended. A third rung (19 kOhm with 239 pF) was drawn and took the locked misses from 16
+       to 6, but the undershoot rose to 50.58 mV at ff_hot on the extracted leaves (failures page),
+       so the ladder keeps its two rungs
+     - pm_shunt at 100 nF and 1 uF: listed as unmet; the loop bench prints the ladder's lag at
+       each point
    * - G5
      - The shunt margin at 10 mA with 10 pF to 100 pF is set by Rz1 and node A
      - medium
@@ -354,15 +356,16 @@ leaves, unless a scratch run is named.
    * - H1
      - A linear loop within the lag budget cannot meet the undershoot row by itself
      - high
-     - The undershoot is still carried by the small-signal loop; the ladder keeps its magnitude
-       at the 1 us scale
+     - Confirmed: the third rung alone moved the undershoot over its limit, and no dip path that
+       idles off engaged within the edge. The undershoot is still carried by the two-rung ladder
      - undershoot (locked row)
    * - H2
      - A conducting class-AB path with flat gain crosses over far above the PG pole
      - high
-     - The release path is held at half and full conduction of its steal on a dc sweep of its
-       sensor's gate (bench loop_ab), and both margins are read there
-     - pm_shunt_class_ab, pm_outer_class_ab (own rows)
+     - Not mended. A bench that held the release path at half and full conduction read 8.6 deg at
+       ff_hot, 1 nF, 0.1 mA with the steal full, but the shunt break at M5 leaves the release
+       path's own loop closed, so its readings are not one loop's margin (failures page)
+     - pm_shunt_class_ab and pm_outer_class_ab: listed as not built
    * - H3
      - The start-up comparator trips within a large step and its E clamp holds E at the dipped
        output

@@ -551,7 +551,7 @@ printed by the loop bench for each stage (M5 to M, M to PG, PG to VOUT, VOUT to 
      - every point
      - the return ratio is negative at 1 Hz (-8 to -22): the cascode carries the M5 gate drive
        into the replica current, a second loop of the wrong sign; no regulated state at 10 mA
-   * - third rung with the magnitude from 100 kHz to 2 MHz kept (1.86 kOhm, 58 pF; 6.6 kOhm,
+   * - 4. third rung with the magnitude from 100 kHz to 2 MHz kept (1.86 kOhm, 58 pF; 6.6 kOhm,
        68 pF; 19 kOhm, 239 pF), and the release path
      - 17.6 deg
      - 19 of 90
@@ -567,10 +567,18 @@ over about 7 pF), and the 5.5 pF that sets most of that capacitance is what hold
 A magnitude model of the ladder, checked against these runs within 1 deg, gave no ladder of up to
 800 pF with a worst point above 34 deg with the present pass gate.
 
-Fix: the third rung with the mid-band magnitude kept is adopted, since it halves the misses at
-100 nF to 1 uF without moving the undershoot. The light-load pass-gate pole and the 10 mA, 10 pF
-points stay open: pm_shunt and pm_shunt_between stand in the pending list with their figures from
-the signoff run.
+The fourth change was drawn (a 15 by 14 grid of MIM units, 258,620 um2) and run on the extracted
+leaves (``signoff run signoff/tetrel.toml`` at cbf8c6d, stopped after its dc, loop, noise, psrr,
+load_step, steps and start-up benches): 6 of the 36 locked points under 45 deg against 16 before,
+worst 18.4 deg (ff_hot, 1 nF, 0.1 mA), and 15.9 deg between them (ff_hot, 300 pF, 0.1 mA). But
+the locked undershoot read 50.58 mV at ff_hot (limit 50 mV, 48.09 mV before): the third rung
+lowers the ladder's magnitude from 30 kHz to 70 kHz to 0.6 to 0.9 of the two-step ladder's, and
+the dip keeps deepening for a few microseconds after the edge, which the scratch runs on the
+schematic had not shown (48.9 mV there).
+
+Fix: none that keeps the undershoot. The ladder stays at its two rungs, as the review expected
+("recovered by the class-AB drive of G1", which could not be built, next entry). pm_shunt and
+pm_shunt_between stand in the pending list with their figures from the signoff run.
 
 Class-ab pull-down that does not engage within the edge
 -------------------------------------------------------
@@ -618,3 +626,21 @@ oscillator at ss, -40 C with 10 mA, since the loop cannot hold 10 mA below about
 entry) and the sink lets go above its threshold. The clamp stops it by lowering VSET.
 
 Fix: the clamp acts at once, as before.
+
+Release path held at conduction
+-------------------------------
+
+Scratch and signoff runs of a loop bench that held the release path at half and at full
+conduction of its steal (its sensor's gate swept down from VSET on a dc sweep, the held state
+taken as .nodeset lines for a second operating point), at cbf8c6d: margins of 80 deg to 137 deg
+with negative lags in the mirror and output stages at tt, and 8.6 deg at ff_hot, 1 nF, 0.1 mA with
+the steal at full conduction. At ss_cold with 10 mA no hold was found: the full steal exceeds what
+M5 can supply there, and the dc sweep fell back to the transient operating point.
+
+Cause: the release path feeds M from VOUT through its own sensor, beside M5. The shunt loop is
+broken at the gate-source port of M5, so the release path's loop stays closed inside the
+measured return ratio, which then no longer reads as one loop's margin.
+
+Fix: none yet. The bench and its rows were withdrawn. A break at M that opens both paths, with a
+current injection there and M5's source held as now, is needed before the held margins can be
+judged; the rows stand in the pending list as not built.

@@ -15,7 +15,7 @@ transistor level on the kit's devices.
  divider (1/2) <-- SNS                                    |                 |
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                      A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
-                     RC ladder (three rungs): A to VOUT, Cp: PG to VOUT     VOUT -- load
+                     RC ladder: A to VOUT, Cp: PG to VOUT                   VOUT -- load
                      70k: PG to VIN, release path: Mr (VSET) -> Mn steals M
                      start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
@@ -33,9 +33,9 @@ transistor level on the kit's devices.
 
 `cells/tetrel_ldo.spice` holds no devices. It wires `tetrel_core` (the blocks other than the
 pass device) and `tetrel_pass` in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG), shifted drive
-node (A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, and whose
-VSET, release-sensor gate (VSNS) and start-up comparator reference (VREF_START) are brought out
-for the class-AB hold, and `tetrel_ldo` joins them.
+node (A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, together
+with VSET, the release sensor's gate (VSNS) and the start-up comparator's reference (VREF_START),
+and `tetrel_ldo` joins them.
 
 The gate drive is class AB in both directions, and idles with no current to or from PG. On a dip
 of about 90 mV the start-up comparator's 0.45 mA sink pulls PG down. On a rise of about 40 mV the
