@@ -74,7 +74,9 @@ west of the pass array.
 Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and one
 row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
 layout, except tetrel_start, whose compact layout was run with `signoff run
-signoff/tetrel_start.toml` at commit a695f42. Wiring is the sum of the extracted capacitors:
+signoff/tetrel_start.toml` at commit a695f42, tetrel_fvf with its release path, run with `signoff
+run signoff/tetrel_fvf.toml` at commit bcb6e25, and tetrel_ldo, run with `signoff run
+signoff/tetrel_ldo.toml` at commit ddeaf65. Wiring is the sum of the extracted capacitors:
 
 | Cell | Area | Wiring | Row | Worst | Limit |
 |---|---|---|---|---|---|
@@ -82,11 +84,11 @@ signoff/tetrel_start.toml` at commit a695f42. Wiring is the sum of the extracted
 | tetrel_div | 855 um2 | 7 fF | ratio error, 30 mismatch samples | 0.36 % | within 0.5 % |
 | tetrel_comp | 122,521 um2 | 7.9 pF | ladder capacitance at 1 kHz | 130 pF to 163 pF | 110 pF to 170 pF |
 | tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
-| tetrel_fvf | 6,980 um2 | 456 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
+| tetrel_fvf | 6,980 um2 | 473 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
 | tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
 | tetrel_start | 17,618 um2 | 567 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
 | tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
-| tetrel_ldo | 859,416 um2 | 24.1 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
+| tetrel_ldo | 859,416 um2 | 23.7 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
 
 The top cell's area is its bounding box. Magic writes the kit's low-tap-density marker over the
 top cell's interior (its bounding box less 250 um), so the top cell's DRC checks latch-up tap
@@ -120,7 +122,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit 572fc54 (2026-12-22 17:51 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit ddeaf65 (2026-12-23 01:02 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -129,32 +131,35 @@ scripts. The rows from startup_loaded on are the project's own.
 |---|---|---|---|---|---|
 | function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | extracted | met |
 | function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | extracted | met |
-| noise | 40 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | met |
-| pm_outer | 45 deg or more | 68.992 deg | ff_hot cload=1u iload=0.1m | extracted | met |
-| pm_shunt | 45 deg or more | 18.374 deg | ff_hot cload=1n iload=0.1m | extracted | missed |
-| undershoot | 50 mV or less | 48.089 mV | ff_hot | extracted | met |
+| noise | 40 uVrms or less | 29.92 uVrms | ff_hot cload=100n iload=1m | extracted | met |
+| pm_outer | 45 deg or more | 69.053 deg | ff_hot cload=1u iload=0.1m | extracted | met |
+| pm_shunt | 45 deg or more | 18.472 deg | ff_hot cload=1n iload=0.1m | extracted | missed |
+| undershoot | 50 mV or less | 48.122 mV | ff_hot | extracted | met |
 | psrr_1k | 36 dB or more | 37.54 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
-| output_error | 3 % or less | 0.02183 % | ff_hot iload=0 | extracted | met |
-| output_error_mismatch | 3 % or less | 0.40316 % | tt iload=10m sample 10 | extracted | met |
-| quiescent | 150 uA or less | 99.802 uA | tt | extracted | met |
-| startup | 300 us or less | 209.47 us | ss_cold temp=105 | extracted | met |
-| model_undershoot | 20 % or less | 6.593 % | ss_cold | model | met |
-| noise_stretch | 20 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
-| psrr_100k | 30 dB or more | 21.803 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
-| startup_loaded | 300 us or less | 158.07 us | ss_cold temp=-40 | extracted | met |
-| short_recovery | 300 us or less | 148.09 us | ss_cold temp=-40 | extracted | met |
+| output_error | 3 % or less | 0.021829 % | ff_hot iload=0 | extracted | met |
+| output_error_mismatch | 3 % or less | 0.62898 % | tt iload=0 sample 17 | extracted | met |
+| quiescent | 150 uA or less | 100.62 uA | tt | extracted | met |
+| startup | 300 us or less | 208.7 us | ss_cold temp=105 | extracted | met |
+| model_undershoot | 20 % or less | not measured |  |  | not measured |
+| noise_stretch | 20 uVrms or less | 29.92 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
+| psrr_100k | 30 dB or more | 21.802 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
+| startup_loaded | 300 us or less | 158.05 us | ss_cold temp=-40 | extracted | met |
+| short_recovery | 300 us or less | 148.1 us | ss_cold temp=-40 | extracted | met |
 | startup_peak_1u | 1.26 V or less | 1.2009 V | ff_hot cload=1u vdd=1.98 | extracted | met |
-| startup_peak | 1.26 V or less | 1.265 V | ss_cold temp=105 | extracted | missed |
+| startup_peak | 1.26 V or less | 1.2636 V | ff_hot temp=-40 | extracted | missed |
 | startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
 | short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
-| pm_shunt_between | 45 deg or more | 16.208 deg | ff_hot cload=300p iload=0.1m | extracted | missed |
-| pm_outer_between | 45 deg or more | 88.645 deg | ff_hot cload=30n iload=0.1m | extracted | met |
-| mc_headroom | 0.15 V or more | 0.21409 V | ff_hot iload=0 | extracted | met |
+| pm_shunt_between | 45 deg or more | 16.297 deg | ff_hot cload=300p iload=0.1m | extracted | missed |
+| pm_outer_between | 45 deg or more | 88.647 deg | ff_hot cload=30n iload=0.1m | extracted | met |
+| mc_headroom | 0.15 V or more | 0.21429 V | ff_hot iload=0 | extracted | met |
 | sink_headroom | 0.15 V or more | 0.23117 V | ss_cold iload=10m | extracted | met |
-| startup_sink_off | 53 uV or less | 0.03117 uV | tt iload=0 sample 21 | extracted | met |
-| model_mirror | 3.7 to 4.3 | 3.9316 | tt | model | met |
-| model_pm_outer | 10 deg or less | 2.7548 deg | ff_hot | model | met |
-| model_pm_shunt | 10 deg or less | 9.015 deg | ff_hot | model | met |
+| startup_sink_off | 53 uV or less | 0.035036 uV | tt iload=0 sample 14 | extracted | met |
+| step_dip | 120 mV or less | 1192.2 mV | ss_cold cload=10p | extracted | missed |
+| release_peak | 1.26 V or less | 1.3768 V | ss_cold cload=10p | extracted | missed |
+| step_settle | 20 us or less | 116.84 us | ss_cold cload=10p | extracted | missed |
+| model_mirror | 3.7 to 4.3 | not measured |  |  | not measured |
+| model_pm_outer | 10 deg or less | not measured |  |  | not measured |
+| model_pm_shunt | 10 deg or less | not measured |  |  | not measured |
 
 <!-- end of results table -->
 
@@ -177,7 +182,9 @@ from `signoff run` is signed off.
 `make` builds the layout before it runs signoff, prints the results table whatever the verdict,
 and exits with the status of `signoff run`, so SIGNOFF OPEN passes and a failed run does not.
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing, and
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while designing; the loop bench
+prints, at every point, the shunt crossover and each stage's lag there (lag_mirror_deg, lag_pg_deg,
+lag_output_deg, lag_ladder_deg and lag_shift_deg, which add up to 180 deg less the margin), and
 `make test` runs the measurement tests alone, and `make block DECK=ea_gm.sp CORNER=tt` runs one
 block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make check`.
