@@ -14,9 +14,9 @@ il vout 0 pwl(0 0 500u 0 510u {iload})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xldo.pg) v(xldo.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
+save v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
 tran 0.2u 900u uic
 linearize
-wrdata dc.txt v(vout) v(xldo.pg) v(xldo.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
+wrdata dc.txt v(vout) v(xldo.pg) v(xldo.xldo.xcore.vset) v(xldo.xldo.xcore.e) v(xldo.xldo.xcore.a) v(xldo.xldo.xcore.xstart.ss_deg)
 .endc
 .end

@@ -3,7 +3,7 @@ tetrel loop: outer loop broken at sns, shunt loop broken at the m5 gate
 
 vsup vin 0 {vdd}
 vref vref 0 {vref}
-xldo vin vout sns vref 0 pg pg a gm5 sm5 vset vset vref tetrel_ldo_open
+xldo vin vout sns vref 0 pg pg a gm5 sm5 tetrel_ldo_open
 cl vout 0 {cload}
 * electronic load: constant current above 1 V, resistive below, so the transient that finds the
 * operating point does not pull an unpowered output negative; its conductance at 1.2 V is zero
@@ -49,7 +49,7 @@ alter fsource gain = -1
 op
 let a_op = v(xldo.xcore.a)
 let e_op = v(xldo.xcore.e)
-let vset_op = v(vset)
+let vset_op = v(xldo.xcore.vset)
 wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 
 alter vouter ac = 1

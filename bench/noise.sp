@@ -29,7 +29,7 @@ set wr_vecnames
 op
 let a_op = v(xldo.xldo.xcore.a)
 let e_op = v(xldo.xldo.xcore.e)
-let vset_op = v(xldo.vset)
+let vset_op = v(xldo.xldo.xcore.vset)
 wrdata op.txt v(vout) v(vin) a_op e_op vset_op
 noise v(vout) vref dec 20 10 100k 1
 setplot noise1

@@ -1,5 +1,5 @@
 * tetrel_fvf
-.subckt tetrel_fvf VIN VOUT VSET VSNS A A_SHIFT GM5 SM5 PG VSS NBIAS PBIAS
+.subckt tetrel_fvf VIN VOUT VSET A A_SHIFT GM5 SM5 PG VSS NBIAS PBIAS
 
 * control transistor, own well on vout
 XMc A VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide for vset near 0.5 V at ss, -40 C, long for gain at a
@@ -25,13 +25,5 @@ XMfl PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * at light load the replica carries a few microamperes and its gm alone puts the pass-gate pole on the
 * shunt crossover; the resistor adds 14 uS there and sets the gain from m8 to the pass device
 XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt with no load; 20 kOhm keeps the start-up sink from starting a light load at ss, -40 C
-
-* release path
-* the sensor has 1/120 of mc's density against one nbias unit, so bu idles near ground; some 40 mV
-* above regulation it beats the unit, bu rises and xmn takes m5's current from the mirror, so m8 lets
-* go of the pass gate at once
-XMr BU VSNS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrb BU NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-XMn M BU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 mA with bu at vout, ss, -40 C
 
 .ends tetrel_fvf

@@ -3,13 +3,12 @@
 .include tetrel_core.spice
 .include tetrel_pass.spice
 
-* pass gate, m5 gate and m5 source split for the loop probes, and the references of the two
-* class-ab paths split for the holds
-.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 VSET VSNS VREF_START
-xcore VIN VOUT SNS VREF VSS PG_DRV A_SHIFT GM5 SM5 VSET VSNS VREF_START tetrel_core
+* pass gate, m5 gate and m5 source split for the loop probes
+.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
+xcore VIN VOUT SNS VREF VSS PG_DRV A_SHIFT GM5 SM5 tetrel_core
 xpass VIN VOUT PG tetrel_pass
 .ends tetrel_ldo_open
 
 .subckt tetrel_ldo VIN VOUT SNS VREF VSS
-xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT VSET VSET VREF tetrel_ldo_open
+xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT tetrel_ldo_open
 .ends tetrel_ldo

@@ -6,8 +6,7 @@ buffers of an accelerator die. Two loops share one PMOS pass device. A flipped-v
 shunt loop (Mc, M5 and a replica-referred gate drive) carries the fast load response, and an
 outer loop through a folded-cascode error amplifier holds the output at twice the reference,
 sensed through a divider at SNS. A start-up sink on the pass gate brings the output up and lets
-go near regulation, and pulls the pass gate down on a dip of about 90 mV. A release path lets go
-of the pass gate when the output rises some 40 mV above regulation. The regulator is built from the kit's transistors, resistors and MIM
+go near regulation, and pulls the pass gate down on a dip of about 90 mV. The regulator is built from the kit's transistors, resistors and MIM
 capacitors, and takes its reference from outside.
 
 Block diagram
@@ -22,7 +21,6 @@ Block diagram
                         Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                         A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
                         RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
-                        release path: Mr (VSET) -> Mn steals M
                         start-up sink on PG (FB against VREF) with E clamp
     bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 
@@ -173,8 +171,6 @@ characteristics.
 - Load steps over the full range (step_dip, release_peak, step_settle) miss their limits. From
   no load to 10 mA at ss, -40 C the output falls to nearly zero before the start-up sink brings
   it back (Design failures, "Output collapse at ss_cold on a step from light load").
-- The behavioural model does not yet hold the release path, so its rows have no figure in this
-  run.
 - The start-up peak with 100 pF and no load (startup_peak) exceeds its limit at some corners.
   The peak of the last kicks moves with every change to the start-up cell (Design failures,
   "Start-up peak on the extracted leaves").

@@ -329,10 +329,11 @@ leaves, unless a scratch run is named.
    * - G2
      - Load release was never measured; 10 mA to 0 lifts the output to 1.36 V to 1.39 V
      - medium
-     - Release path: a copy of Mc at 1/120 of its density against one NBIAS unit turns on a sink
-       that takes M5's current from the mirror, so M8 lets go of PG at once; load_step prints its
-       own release
-     - steps (own row release_peak) and load_step's release_peak_v
+     - Not mended. The steps and load_step benches now measure the release. A release path that
+       steals M5's current from the mirror was drawn and removed: it lowered the peak at ff_hot
+       only, and it oscillated whenever it conducted, at idle too in some mismatch samples
+       (failures page)
+     - steps (own row release_peak) and load_step's release_peak_v: listed as unmet
    * - G3
      - The light-load shunt margin is set by a starved PG pole
      - high
@@ -362,9 +363,9 @@ leaves, unless a scratch run is named.
    * - H2
      - A conducting class-AB path with flat gain crosses over far above the PG pole
      - high
-     - Not mended. A bench that held the release path at half and full conduction read 8.6 deg at
-       ff_hot, 1 nF, 0.1 mA with the steal full, but the shunt break at M5 leaves the release
-       path's own loop closed, so its readings are not one loop's margin (failures page)
+     - Confirmed on the release path, which oscillated when held at partial conduction and read
+       8.6 deg at ff_hot, 1 nF, 0.1 mA at full conduction; the shunt break at M5 leaves such a
+       path's loop closed (failures page). The path was removed
      - pm_shunt_class_ab and pm_outer_class_ab: listed as not built
    * - H3
      - The start-up comparator trips within a large step and its E clamp holds E at the dipped
@@ -376,8 +377,8 @@ leaves, unless a scratch run is named.
    * - H4
      - An idle class-AB sink on PG becomes 50 uA in the pass device at ff_hot with no load
      - high
-     - Neither path touches PG at idle: the pull-down is the start-up sink, off in regulation, and
-       the release path acts on M, whose idle current the loop sets
+     - No class-AB path stays in the design; the start-up sink that pulls PG down on a dip is off in
+       regulation
      - dc (function at ff_hot with no load), quiescent, startup_sink_off
    * - H5
      - The PG pole needs about 2 pF on PG to sit seven times above the light-load crossover

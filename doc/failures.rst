@@ -552,7 +552,7 @@ printed by the loop bench for each stage (M5 to M, M to PG, PG to VOUT, VOUT to 
      - the return ratio is negative at 1 Hz (-8 to -22): the cascode carries the M5 gate drive
        into the replica current, a second loop of the wrong sign; no regulated state at 10 mA
    * - 4. third rung with the magnitude from 100 kHz to 2 MHz kept (1.86 kOhm, 58 pF; 6.6 kOhm,
-       68 pF; 19 kOhm, 239 pF), and the release path
+       68 pF; 19 kOhm, 239 pF), with the release path of the entry below
      - 17.6 deg
      - 19 of 90
      - ff_hot, 300 pF, 0.1 mA: PG 41.2, ladder 30.8, output 85.3, mirror 5.1; ss_cold, 10 pF,
@@ -578,7 +578,7 @@ schematic had not shown (48.9 mV there).
 
 Fix: none that keeps the undershoot. The ladder stays at its two rungs, as the review expected
 ("recovered by the class-AB drive of G1", which could not be built, next entry). pm_shunt and
-pm_shunt_between stand in the pending list with their figures from the signoff run.
+pm_shunt_between stand in the pending list with their figures.
 
 Class-ab pull-down that does not engage within the edge
 -------------------------------------------------------
@@ -627,20 +627,32 @@ entry) and the sink lets go above its threshold. The clamp stops it by lowering 
 
 Fix: the clamp acts at once, as before.
 
-Release path held at conduction
--------------------------------
+Release path that steals the mirror current
+-------------------------------------------
 
-Scratch and signoff runs of a loop bench that held the release path at half and at full
-conduction of its steal (its sensor's gate swept down from VSET on a dc sweep, the held state
-taken as .nodeset lines for a second operating point), at cbf8c6d: margins of 80 deg to 137 deg
-with negative lags in the mirror and output stages at tt, and 8.6 deg at ff_hot, 1 nF, 0.1 mA with
-the steal at full conduction. At ss_cold with 10 mA no hold was found: the full steal exceeds what
-M5 can supply there, and the dc sweep fell back to the transient operating point.
+A release path was drawn into tetrel_fvf: a sensor at 1/120 of Mc's density (pfet_01v8_lvt 1/1,
+gate on VSET) against one NBIAS unit, whose drain turns on an NMOS that takes M5's current from the
+M7 diode once VOUT rises some 40 mV, so that M8 lets go of PG at once. Figures from the signoff run
+at ddeaf65 (extracted leaves), from scratch transients of a held path, and from one reviewer's
+mismatch runs on the schematic:
 
-Cause: the release path feeds M from VOUT through its own sensor, beside M5. The shunt loop is
-broken at the gate-source port of M5, so the release path's loop stays closed inside the
-measured return ratio, which then no longer reads as one loop's margin.
+- release_peak from 10 mA to no load: 1.335 V at ff_hot, 10 pF against 1.392 V without the path,
+  but 1.377 V at ss_cold, 10 pF against 1.317 V and 1.369 V at tt, 10 pF against 1.345 V; every
+  point stayed over 1.26 V, and the on and off ringing after the release grew from 2 to 6 cycles
+  to 12 to 16.
+- held at partial conduction by a test current into the sensor's drain, with no load, the output
+  oscillated at every corner (95 mV to 275 mV peak to peak), and a loop bench that held the steal
+  at full conduction read 8.6 deg at ff_hot, 1 nF, 0.1 mA.
+- at idle the sensor carries 74 % to 88 % of its sink's current, not a quarter, since Mc carries
+  I_B plus the 71 kOhm current and the sensor sits at a larger drain voltage. In 200 mismatch
+  samples with no load the path conducted in 6 at ss_cold and 7 at ff, -40 C, 1.98 V, and each of
+  the six run at 10 pF oscillated (111 mV to 170 mV peak to peak).
 
-Fix: none yet. The bench and its rows were withdrawn. A break at M that opens both paths, with a
-current injection there and M5's source held as now, is needed before the held margins can be
-judged; the rows stand in the pending list as not built.
+Cause: the path's gain from VOUT to M is flat, since it bypasses the ladder, which the plan's
+review warned of (H2), and its threshold rests on a density ratio that the current in Ra moves by
+more than the design margin. The shunt break at M5's gate leaves this loop closed, so the loop bench
+could not show it either.
+
+Fix: the path was removed. A release path needs its gain shaped like the ladder's, a sensor
+referred to I_B alone with its drain voltage matched to Mc's, and a break that opens it for the
+loop bench.

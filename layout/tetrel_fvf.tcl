@@ -1,4 +1,4 @@
-# tetrel_fvf: mc and its sink below, the drive row above with the release path under it, resistors and c_sh to the east
+# tetrel_fvf: mc and its sink below, the drive row above, resistors and c_sh to the east
 # every net runs on a metal4 track in the channel between the rows; metal3 stubs drop onto the device bars
 
 load tetrel_fvf -force
@@ -21,7 +21,7 @@ proc stub {x y1 y2} {
 proc mid {range} { expr {([lindex $range 0] + [lindex $range 1]) / 2} }
 
 # channel tracks
-set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600 VOUT 2800]
+set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600]
 set pintop 6600
 
 # mc and its sink
@@ -47,42 +47,6 @@ r metal1 4460 4732 4540 4960
 v via1 4474 4860 4526 4940
 r metal2 4455 4850 4545 4950
 
-# release path under mbl, vss bars joined
-set mn [fingers mn sky130_fd_pr__nfet_01v8 4 0.5 1 2568 3500 {M VSS} VSS]
-set mrb [fingers mrb sky130_fd_pr__nfet_01v8 2 2 1 3290 3600 {BU VSS} VSS]
-r metal2 2800 [lindex [dict get $mrb VSS] 0] 2900 [lindex [dict get $mrb VSS] 1]
-
-# sensor in its own well on vout, too narrow for bars
-device mr sky130_fd_pr__pfet_01v8_lvt w 1 l 1 nf 1 guard 1 gtc 0 gbc 0 viagl 100 viagr 100
-place mr 1940 3030
-r metal1 1715 2990 1790 3070
-foreach x {1811 2069} {
-    r metal1 [expr {$x - 26}] 2940 [expr {$x + 26}] 3120
-    v via1 [expr {$x - 26}] 2960 [expr {$x + 26}] 3100
-    r metal2 [expr {$x - 40}] 2940 [expr {$x + 40}] 3120
-}
-r metal2 1771 2835 1851 2940
-r metal1 1900 3171 1980 3390
-v via1 1914 3300 1966 3380
-r metal2 1895 3290 1985 3495
-
-# bu from the sensor's drain along mn's lower gate strap, then up to mrb's drain
-lassign [dict get $mn gate] y1 y2
-r metal2 2029 [expr {7000 - $y2}] 3045 [expr {7000 - $y1}]
-set bu [expr {7000 - [mid [dict get $mn gate]]}]
-pad2 3000 $bu
-pad2 3000 [mid [dict get $mrb BU]]
-stub 3000 $bu [mid [dict get $mrb BU]]
-
-# mn's drain and source on the m and vss stubs of mbl that pass over it
-pad2 2360 [mid [dict get $mn M]]
-pad2 2840 [mid [dict get $mn VSS]]
-
-# mrb's lower gate strap out to the nbias pin stub
-lassign [dict get $mrb gate] y1 y2
-r metal2 3650 [expr {7200 - $y2}] 4245 [expr {7200 - $y1}]
-pad2 4200 [expr {7200 - [mid [dict get $mrb gate]]}]
-
 # stubs up to the pins
 foreach {name x from} [list \
         PBIAS -2800 [mid [dict get $msh gate]] \
@@ -94,7 +58,6 @@ foreach {name x from} [list \
         A -140 [mid [dict get $mc A]] \
         VSET 520 [mid [dict get $mc gate]] \
         PG 1240 [dict get $track PG] \
-        VSNS 1940 3450 \
         NBIAS 4200 [mid [dict get $mib gate]] \
         VSS 5400 [mid [dict get $mib VSS]]] {
     stub $x $from $pintop
@@ -116,7 +79,6 @@ foreach {net x from} [list \
         M 2360 [mid [dict get $mbl M]] \
         NBIAS 2600 [mid [dict get $mbl gate]] \
         VSS 2840 [mid [dict get $mbl VSS]] \
-        VOUT 1811 2880 \
         PG 3471 4600 \
         NBIAS 4500 4900 \
         VSS 5129 4600] {
@@ -169,7 +131,7 @@ r metal3 12300 -3900 19186 8500
 pad3 12500 [dict get $track A]
 
 # tracks
-foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 2360 VIN -2280 10181 A_SHIFT -2540 13200 VOUT -1100 1811} {
+foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 2360 VIN -2280 10181 A_SHIFT -2540 13200} {
     set y [dict get $track $net]
     r metal4 [expr {$x1 - 45}] [expr {$y - 40}] [expr {$x2 + 45}] [expr {$y + 40}]
 }

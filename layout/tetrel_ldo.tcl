@@ -31,7 +31,7 @@ set pins {
     PBIAS tetrel_fvf -14 32 0.45 2    A_SHIFT tetrel_fvf -12.7 32 0.45 2    VIN tetrel_fvf -11.4 32 0.45 2
     VOUT tetrel_fvf -5.5 32 0.45 2    A_SHIFT tetrel_fvf -1.9 32 0.45 2
     A tetrel_fvf -0.7 32 0.45 2    VSET tetrel_fvf 2.6 32 0.45 2    PG tetrel_fvf 6.2 32 0.45 2
-    VSET tetrel_fvf 9.7 32 0.45 2    NBIAS tetrel_fvf 21 32 0.45 2    VSS tetrel_fvf 27 32 0.45 2
+    NBIAS tetrel_fvf 21 32 0.45 2    VSS tetrel_fvf 27 32 0.45 2
     VIN tetrel_pass -3.15 5.15 3.3 1    VOUT tetrel_pass 0 -12.5 2.2 2    PG tetrel_pass 3.15 5.15 3.3 1
     SNS tetrel_div -5 36 2 2    FB tetrel_div -0.585 39 2 2    VSS tetrel_div 4.5 36 2 2
     VSS tetrel_bias 3 -2.5 2 2    NBIAS tetrel_bias 11.77 -2.35 3 2.3    PBIAS tetrel_bias 37.27 -2.35 3 2.3

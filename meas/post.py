@@ -37,7 +37,7 @@ def dc(folder):
     end = time[-1]
     values = {}
     for figure, name in (("vout_v", "v(vout)"), ("pg_v", "v(xldo.pg)"),
-                         ("vset_v", "v(xldo.vset)"), ("e_v", "v(xldo.xldo.xcore.e)"),
+                         ("vset_v", "v(xldo.xldo.xcore.vset)"), ("e_v", "v(xldo.xldo.xcore.e)"),
                          ("va_v", "v(xldo.xldo.xcore.a)")):
         values[figure] = signals.steady_value(time, column(data, name, path), end - 50e-6, end, flat=2e-3)
     _, sink = signals.window(time, column(data, "v(xldo.xldo.xcore.xstart.ss_deg)", path), end - 50e-6, end)

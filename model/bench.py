@@ -32,16 +32,16 @@ SETTLE_FIRST = "tran 1u 0.6m uic"
 SETTLE_LAST = "source settled.sp"
 
 MODEL_WRAPPERS = """\
-.subckt tetrel_core_model VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 VSET
+.subckt tetrel_core_model VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
 nmodel VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 A E VSET M FB tetrel_va
 .ends tetrel_core_model
 
-.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 VSET VSNS VREF_START
-xcore VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 VSET tetrel_core_model
+.subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
+xcore VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 tetrel_core_model
 .ends tetrel_ldo_open
 
 .subckt tetrel_ldo VIN VOUT SNS VREF VSS
-xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT VSET VSET VREF tetrel_ldo_open
+xldo VIN VOUT SNS VREF VSS PG PG A_SHIFT A_SHIFT VOUT tetrel_ldo_open
 .ends tetrel_ldo
 """
 
@@ -92,10 +92,10 @@ def spice_value(text):
 
 def hints(text, state):
     """Nodesets at the model's regulated state, for the deck's hierarchy."""
-    core, gate, shift, vset = ("xldo.xcore", "pg", "a", "vset") if "tetrel_ldo_open" in text else \
-        ("xldo.xldo.xcore", "xldo.pg", "xldo.a_shift", "xldo.vset")
+    core, gate, shift = ("xldo.xcore", "pg", "a") if "tetrel_ldo_open" in text else \
+        ("xldo.xldo.xcore", "xldo.pg", "xldo.a_shift")
     values = {"vout": state["vout"], gate: state["pg"], shift: state["gm5"], f"{core}.a": state["a"],
-              f"{core}.e": state["e"], vset: state["vset"], f"{core}.m": state["m"]}
+              f"{core}.e": state["e"], f"{core}.vset": state["vset"], f"{core}.m": state["m"]}
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items()) + "\n"
 
 

@@ -135,7 +135,7 @@ def test_operating_point_without_node_voltages_fails(tmp_path):
 def test_dc_prints_headroom_and_sink(tmp_path):
     env = write_run_folder(tmp_path)
     time = np.linspace(0, 900e-6, 451)
-    names = ["time", "v(vout)", "v(xldo.pg)", "v(xldo.vset)", "v(xldo.xldo.xcore.e)",
+    names = ["time", "v(vout)", "v(xldo.pg)", "v(xldo.xldo.xcore.vset)", "v(xldo.xldo.xcore.e)",
              "v(xldo.xldo.xcore.a)", "v(xldo.xldo.xcore.xstart.ss_deg)"]
     values = [time, np.full_like(time, 1.2), np.full_like(time, 1.1), np.full_like(time, 0.64),
               np.full_like(time, 0.78), np.full_like(time, 0.9), np.where(time > 840e-6, -3e-6, 1e-3)]
@@ -322,4 +322,3 @@ def test_load_step_undershoot_and_release(tmp_path, undershoot, rise):
 def test_load_step_release_refuses_missing_or_unsettled_input(tmp_path, release, recovery, message):
     result = run(["load_step"], write_load_step(tmp_path, 0.045, 0.06, release, recovery))
     assert result.returncode == 1 and message in result.stderr, result.stderr
-

@@ -18,12 +18,12 @@ xmnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 vsmlo smlo 0 1.2
 vgmlo gmlo 0 {1.2 - 0.65}
 vpglo pglo 0 0.7
-xlo vin vout vset vset a shlo gmlo smlo pglo 0 nbias pbias tetrel_fvf
+xlo vin vout vset a shlo gmlo smlo pglo 0 nbias pbias tetrel_fvf
 
 vsmhi smhi 0 1.2
 vgmhi gmhi 0 {1.2 - 0.75}
 vpghi pghi 0 0.7
-xhi vin vout vset vset a shhi gmhi smhi pghi 0 nbias pbias tetrel_fvf
+xhi vin vout vset a shhi gmhi smhi pghi 0 nbias pbias tetrel_fvf
 
 .control
 set num_threads=1

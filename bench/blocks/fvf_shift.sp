@@ -11,7 +11,7 @@ xmpbias pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 inbias vin nbias 1u
 xmnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xfvf vin vout vset vset a a_shift a_shift vout pg 0 nbias pbias tetrel_fvf
+xfvf vin vout vset a a_shift a_shift vout pg 0 nbias pbias tetrel_fvf
 
 .control
 set num_threads=1

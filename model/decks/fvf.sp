@@ -12,7 +12,7 @@ vset vset 0 {vset_op}
 va a 0 {a_op}
 vgm gm5 0 {gm5_op}
 vpg pg 0 {pg_op}
-xdut vin vout vset vset a a_shift gm5 sm5 pg 0 nbias pbias tetrel_fvf
+xdut vin vout vset a a_shift gm5 sm5 pg 0 nbias pbias tetrel_fvf
 
 .control
 set num_threads=1

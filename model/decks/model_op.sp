@@ -15,7 +15,7 @@ set wr_vecnames
 op
 let a = v(xldo.xldo.xcore.a)
 let e = v(xldo.xldo.xcore.e)
-let vset = v(xldo.vset)
+let vset = v(xldo.xldo.xcore.vset)
 let gm5 = v(xldo.a_shift)
 let pg = v(xldo.pg)
 let m = v(xldo.xldo.xcore.m)

@@ -15,8 +15,7 @@ transistor level on the kit's devices.
  divider (1/2) <-- SNS                                    |                 |
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                      A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
-                     RC ladder: A to VOUT, Cp: PG to VOUT                   VOUT -- load
-                     70k: PG to VIN, release path: Mr (VSET) -> Mn steals M
+                     RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
                      start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
@@ -33,14 +32,8 @@ transistor level on the kit's devices.
 
 `cells/tetrel_ldo.spice` holds no devices. It wires `tetrel_core` (the blocks other than the
 pass device) and `tetrel_pass` in `tetrel_ldo_open`, whose pass gate (PG_DRV, PG), shifted drive
-node (A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, together
-with VSET, the release sensor's gate (VSNS) and the start-up comparator's reference (VREF_START),
-and `tetrel_ldo` joins them.
-
-The gate drive is class AB in both directions, and idles with no current to or from PG. On a dip
-of about 90 mV the start-up comparator's 0.45 mA sink pulls PG down. On a rise of about 40 mV the
-release sensor Mr, a copy of Mc at 1/120 of its density held off by one NBIAS unit, turns on Mn,
-which takes M5's current from the M7 diode so that M8 lets go of PG at once. The blocks are the leaves of `signoff/tetrel.toml`. Each is drawn, so
+node (A_SHIFT) and M5 gate and source (GM5, SM5) are brought out for the loop probes, and
+`tetrel_ldo` joins them. The blocks are the leaves of `signoff/tetrel.toml`. Each is drawn, so
 every row simulates its extracted netlist (capacitance only).
 
 | Block | Schematic | Layout | Own configuration |
@@ -74,9 +67,7 @@ west of the pass array.
 Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and one
 row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
 layout, except tetrel_start, whose compact layout was run with `signoff run
-signoff/tetrel_start.toml` at commit a695f42, tetrel_fvf with its release path, run with `signoff
-run signoff/tetrel_fvf.toml` at commit bcb6e25, and tetrel_ldo, run with `signoff run
-signoff/tetrel_ldo.toml` at commit ddeaf65. Wiring is the sum of the extracted capacitors:
+signoff/tetrel_start.toml` at commit a695f42. Wiring is the sum of the extracted capacitors:
 
 | Cell | Area | Wiring | Row | Worst | Limit |
 |---|---|---|---|---|---|
@@ -84,11 +75,11 @@ signoff/tetrel_ldo.toml` at commit ddeaf65. Wiring is the sum of the extracted c
 | tetrel_div | 855 um2 | 7 fF | ratio error, 30 mismatch samples | 0.36 % | within 0.5 % |
 | tetrel_comp | 122,521 um2 | 7.9 pF | ladder capacitance at 1 kHz | 130 pF to 163 pF | 110 pF to 170 pF |
 | tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
-| tetrel_fvf | 6,980 um2 | 473 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
+| tetrel_fvf | 6,980 um2 | 456 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
 | tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
 | tetrel_start | 17,618 um2 | 567 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
 | tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
-| tetrel_ldo | 859,416 um2 | 23.7 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
+| tetrel_ldo | 859,416 um2 | 24.1 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
 
 The top cell's area is its bounding box. Magic writes the kit's low-tap-density marker over the
 top cell's interior (its bounding box less 250 um), so the top cell's DRC checks latch-up tap
