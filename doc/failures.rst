@@ -574,7 +574,9 @@ worst 18.4 deg (ff_hot, 1 nF, 0.1 mA), and 15.9 deg between them (ff_hot, 300 pF
 the locked undershoot read 50.58 mV at ff_hot (limit 50 mV, 48.09 mV before): the third rung
 lowers the ladder's magnitude from 30 kHz to 70 kHz to 0.6 to 0.9 of the two-step ladder's, and
 the dip keeps deepening for a few microseconds after the edge, which the scratch runs on the
-schematic had not shown (48.9 mV there).
+schematic had not shown (48.9 mV there). A reviewer's schematic runs also found new misses at 1 uF
+and 0.1 mA (tt 41.3 deg, ss_cold 43.0 deg), where the crossover of 7 kHz to 13 kHz meets the new
+rung's lag, while 17 points from 30 nF to 1 uF were mended.
 
 Fix: none that keeps the undershoot. The ladder stays at its two rungs, as the review expected
 ("recovered by the class-AB drive of G1", which could not be built, next entry). pm_shunt and
@@ -610,9 +612,12 @@ drive as VOUT falls, M8 lets go of PG, and the output falls further.
 
 Fix attempted: M5 twice as wide (80/0.5). From 0.1 mA the dip fell to 146 mV to 177 mV, but the loop
 bench then read a second unity crossing at 0.65 GHz to 0.9 GHz at every 10 mA point, where the
-voltage injection at the M5 gate is loaded by the doubled gate capacitance. Without a current
-injection at that break the margin cannot be read, so M5 stays at 40/0.5 and the row step_dip stays
-open.
+voltage injection at the M5 gate is loaded by the doubled gate capacitance. A reviewer's schematic
+runs with a kick transient showed that crossing to be a probe artifact, but also that the wider M5
+costs 10 deg to 17 deg at 10 mA with 10 pF to 300 pF (ss_cold, 10 pF: 34.9 deg to 20.4 deg) and
+leaves the step from no load as it was, since A clamps at -0.08 V while the ladder holds it to
+VOUT and M5's drive collapses whatever its width. M5 stays at 40/0.5 and the row step_dip stays
+open; a pull-down on PG that does not go through A or the ladder is needed.
 
 E clamp held off during load steps
 ----------------------------------
