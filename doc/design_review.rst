@@ -385,3 +385,62 @@ leaves, unless a scratch run is named.
      - medium
      - Not mended (G3)
      - pm_shunt at ff_hot with 0.1 mA
+
+Review of the proposed drive
+----------------------------
+
+Before the second-version drive was drawn further, one reviewer who had no part in it read the
+plan and the proposed cells (a third ladder rung, M5 twice as wide and the release path) and
+worked them through on the schematic, with mismatch and transients. P1 to P8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The release path oscillates whenever it conducts (95 mV to 275 mV peak to peak held at
+       partial conduction, every corner), a flat-gain loop past the ladder
+     - high
+     - The release path was removed
+     - failures page, "Release path that steals the mirror current"
+   * - P2
+     - Its sensor carries 74 % to 88 % of its sink at idle; in 200 mismatch samples it conducted in
+       6 at ss_cold and 7 at ff, -40 C, and those run at 10 pF oscillated
+     - high
+     - The release path was removed
+     - as P1
+   * - P3
+     - The release path does not lower the release peak (ss_cold, 10 pF: 1.313 V to 1.370 V)
+     - high
+     - The release path was removed; release_peak stays listed as unmet
+     - steps, release_peak
+   * - P4
+     - The wider M5 costs 10 deg to 17 deg at 10 mA with 10 pF to 300 pF
+     - high
+     - M5 stays at 40/0.5
+     - pm_shunt
+   * - P5
+     - The wider M5 leaves the step from no load to 10 mA at ss_cold collapsing (0.022 V)
+     - high
+     - M5 stays at 40/0.5; step_dip stays listed as unmet
+     - steps, step_dip
+   * - P6
+     - The third rung puts its lag on the 1 uF, 0.1 mA crossover (tt 41.3 deg, ss_cold 43.0 deg)
+     - medium
+     - The third rung was removed for the undershoot (G4)
+     - pm_shunt
+   * - P7
+     - The voltage-only probe at the M5 gate reads a false crossing near 0.7 GHz with the wider M5
+     - high
+     - M5 stays at 40/0.5; the probe is as before
+     - loop
+   * - P8
+     - Mc's headroom at ff_hot with no load falls to 0.169 V with the wider M5
+     - low
+     - M5 stays at 40/0.5
+     - mc_headroom
