@@ -34,7 +34,13 @@ SETTLE_LAST = "source settled.sp"
 MODEL_WRAPPERS = """\
 .subckt tetrel_core_model VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
 nmodel VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 A E VSET M FB tetrel_va
+xfvf M tetrel_mirror_node
 .ends tetrel_core_model
+
+* the mirror node under its name in the transistor netlist, for the loop bench's stage probe
+.subckt tetrel_mirror_node P
+vm m P 0
+.ends tetrel_mirror_node
 
 .subckt tetrel_ldo_open VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5
 xcore VIN VOUT SNS VREF VSS PG_DRV PG A_SHIFT GM5 SM5 tetrel_core_model
