@@ -1,12 +1,9 @@
 * tetrel_fvf
 .subckt tetrel_fvf VIN VOUT VSET A A_SHIFT GM5 SM5 PG VSS NBIAS PBIAS
 
-* control transistor, own well on its source
-* i_b sets the slew of a across the ladder when mc cuts off on a dip; the source resistor takes
-* gm_c back to about its value at 30 uA, so the small-signal ladder gain stays where it was
-XRs VOUT MCS VSS sky130_fd_pr__res_high_po w=5.73 l=4 $ 0.29 kOhm with its heads
-XMc A VSET MCS MCS sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide for vset near 0.5 V at ss, -40 C, long for gain at a
-XMib A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.9 ps=180.9 $ i_b 45 uA, 45 units
+* control transistor, own well on vout
+XMc A VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide for vset near 0.5 V at ss, -40 C, long for gain at a
+XMib A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ i_b 30 uA, 30 units
 
 * level shift, a to the m5 gate
 * vsd(mc) is vsg(m5) plus about 0.11 V; the shift follows the bias current times a poly resistor, so it

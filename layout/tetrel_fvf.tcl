@@ -1,4 +1,4 @@
-# tetrel_fvf: mc and its sink below with the source resistor under mc, the drive row above, resistors and c_sh to the east
+# tetrel_fvf: mc and its sink below, the drive row above, resistors and c_sh to the east
 # every net runs on a metal4 track in the channel between the rows; metal3 stubs drop onto the device bars
 
 load tetrel_fvf -force
@@ -21,12 +21,12 @@ proc stub {x y1 y2} {
 proc mid {range} { expr {([lindex $range 0] + [lindex $range 1]) / 2} }
 
 # channel tracks
-set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600 VOUT 2800]
+set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600]
 set pintop 6600
 
 # mc and its sink
-set mc [fingers mc sky130_fd_pr__pfet_01v8_lvt 10 1 12 0 0 {MCS A MCS A MCS A MCS A MCS A MCS A MCS} MCS]
-set mib [fingers mib sky130_fd_pr__nfet_01v8 10 2 9 4300 0 {VSS A VSS A VSS A VSS A VSS A} VSS]
+set mc [fingers mc sky130_fd_pr__pfet_01v8_lvt 10 1 12 0 0 {VOUT A VOUT A VOUT A VOUT A VOUT A VOUT A VOUT} VOUT]
+set mib [fingers mib sky130_fd_pr__nfet_01v8 10 2 6 4300 0 {VSS A VSS A VSS A VSS} VSS]
 
 # drive row
 set msh [fingers msh sky130_fd_pr__pfet_01v8 4 2 1 -2500 4600 {VIN A_SHIFT} VIN]
@@ -52,7 +52,7 @@ foreach {name x from} [list \
         PBIAS -2800 [mid [dict get $msh gate]] \
         A_SHIFT -2540 [dict get $track A_SHIFT] \
         VIN -2280 [dict get $track VIN] \
-        VOUT -1100 [dict get $track VOUT] \
+        VOUT -1100 [mid [dict get $mc VOUT]] \
         SM5 -860 [mid [dict get $m5 SM5]] \
         GM5 -380 [mid [dict get $m5 gate]] \
         A -140 [mid [dict get $mc A]] \
@@ -90,27 +90,6 @@ foreach {net x from} [list \
 pad2 760 [mid [dict get $mir M]]
 pad2 760 [expr {9200 - [mid [dict get $mir gate]]}]
 pad2 2600 [expr {9200 - [mid [dict get $mbl gate]]}]
-
-# source resistor under mc: top head to the mcs bar, bottom head up the west side to the vout track,
-# its guard ring to the sink's vss bar
-device rs sky130_fd_pr__res_high_po_5p73 w 5.73 l 4 nx 1 guard 1 viagl 100 viagr 100
-place rs -2000 -2700
-foreach {x y} {-1800 -2100 -2000 -3300} {
-    v via1 [expr {$x - 26}] [expr {$y - 100}] [expr {$x + 26}] [expr {$y + 100}]
-    r metal2 [expr {$x - 45}] [expr {$y - 130}] [expr {$x + 45}] [expr {$y + 130}]
-    pad2 $x $y
-}
-stub -1800 -2100 [mid [dict get $mc MCS]]
-pad2 -1800 [mid [dict get $mc MCS]]
-r metal2 -1845 [expr {[mid [dict get $mc MCS]] - 45}] -1700 [expr {[mid [dict get $mc MCS]] + 45}]
-stub -2000 -3300 [dict get $track VOUT]
-pad3 -2000 [dict get $track VOUT]
-r metal1 -1340 -3600 -1288 -3400
-v via1 -1340 -3580 -1288 -3420
-r metal2 -1354 -3600 4803 -3400
-pad2 4758 -3500
-stub 4758 -3500 [mid [dict get $mib VSS]]
-pad2 4758 [mid [dict get $mib VSS]]
 
 # level-shift resistor, ten bars in series from a_shift to a
 device rsh sky130_fd_pr__res_high_po_0p69 w 0.69 l 23 nx 10 guard 1 viagl 100 viagr 100
@@ -152,7 +131,7 @@ r metal3 12300 -3900 19186 8500
 pad3 12500 [dict get $track A]
 
 # tracks
-foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 2360 VIN -2280 10181 A_SHIFT -2540 13200 VOUT -2000 -1100} {
+foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 2360 VIN -2280 10181 A_SHIFT -2540 13200} {
     set y [dict get $track $net]
     r metal4 [expr {$x1 - 45}] [expr {$y - 40}] [expr {$x2 + 45}] [expr {$y + 40}]
 }
