@@ -322,9 +322,11 @@ leaves, unless a scratch run is named.
    * - G1
      - A step from no or light load to 10 mA drops the output to nearly zero at ss_cold
      - high
-     - Not mended. M5 runs out of gate drive once a dip exceeds about 130 mV at ss, -40 C with
-       10 mA, and a dip path that idles off could not be made to engage within the edge (failures
-       page). A wider M5 mends the step from 0.1 mA but cannot be measured at the M5 break
+     - Not mended. Once Mc cuts off, A falls against VOUT only at I_B over the ladder's 140 pF
+       (0.21 V/us), so M5 runs out of gate drive within the edge, and a dip path that idles off
+       could not be made to engage within the edge (failures page). I_B at 45 uA with a source
+       resistor on Mc took the dip to 181 mV but the output noise to 45.6 uVrms through NBIAS, and
+       was taken out (failures page, "Slew of A across the ladder on a step from light load")
      - steps (own rows step_dip and step_settle): listed as unmet with their figures
    * - G2
      - Load release was never measured; 10 mA to 0 lifts the output to 1.36 V to 1.39 V

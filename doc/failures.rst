@@ -619,6 +619,69 @@ leaves the step from no load as it was, since A clamps at -0.08 V while the ladd
 VOUT and M5's drive collapses whatever its width. M5 stays at 40/0.5 and the row step_dip stays
 open; a pull-down on PG that does not go through A or the ladder is needed.
 
+Slew of A across the ladder on a step from light load
+-----------------------------------------------------
+
+Scratch transient of the step from 0.1 mA to 10 mA in 1 us at ss_cold, 10 pF (decks of
+``signoff sim signoff/tetrel.toml steps --corner ss_cold`` at 0a16f4e, tetrel_fvf as a schematic,
+every other leaf extracted): 0.2 us into the edge, with 2 mA drawn, VOUT was 0.74 V. A had fallen
+with VOUT from 0.49 V to -0.01 V, the M5 drive (VOUT less A_SHIFT) had risen only from 0.63 V to
+0.66 V where 10 mA needs 0.88 V, and the mirror node M had not moved (0.66 V).
+
+Cause: once VOUT dips, Mc cuts off, and A can fall against VOUT only as fast as I_B discharges the
+ladder's 140 pF, 30 uA over 140 pF or 0.21 V/us, while the M5 drive must rise by about 0.25 V within
+the edge. With 10 pF the output cannot wait for it: the pass current must follow the edge within
+some 15 ns to hold 120 mV.
+
+Attempts, each on the steps, load_step and loop decks of that commit with the changed leaves as
+schematics, the third drawn and run whole. Margins are the shunt loop's at ss_cold, 10 pF, 10 mA
+(35.1 deg on the same schematic mix before) and ff_hot, 1 nF, 0.1 mA (20.2 deg); lags in degrees at
+the crossover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Change
+     - Figures
+   * - 1. I_B 45 uA and 60 uA
+     - 60 uA: lowest VOUT 1.150 V on the step (no collapse); 45 uA: 10 mA, 10 pF at ff_hot fell
+       from 51.8 deg to 40.3 deg, since gm_c and with it the ladder's gain at the crossover grow
+       with I_B
+   * - 2. I_B 60 uA with 0.41 kOhm from VOUT to the source of Mc, to hold gm_c
+     - lowest VOUT 1.131 V; ff_hot, 1 nF, 0.1 mA 39.0 deg; ss_cold, 10 pF, 10 mA 25.0 deg (ladder
+       60.3, PG 38.3, output 53.6 at 74 MHz); undershoot 51.3 mV at ff_hot, over its limit of 50
+   * - 3. I_B 45 uA with 0.3 kOhm (drawn; ``signoff run signoff/tetrel.toml`` at d0707dd, extracted
+       leaves)
+     - step_dip 181.3 mV (ss_cold, 100 pF, from no load; 100 mV to 110 mV at tt and ff_hot);
+       step_settle 26.3 us at ff_hot, 3.9 us at ss_cold; undershoot 47.4 mV; startup_peak met;
+       but noise 45.6 uVrms at ff_hot, 100 nF (limit 40, 29.9 before), pm_shunt 15.0 deg at
+       ss_cold, 10 pF, 10 mA (ladder 69.4, output 53.6, PG 38.4, mirror 3.5 at 73.7 MHz), 15 of 36
+       points under 45 deg, and model_undershoot 32.0 % at ff_hot
+   * - 4. I_B 60 uA with 0.3 kOhm
+     - step from no load 75 mV to 79 mV at ss_cold; undershoot 45.4 mV at ff_hot; ss_cold, 10 pF,
+       10 mA 15.6 deg
+   * - 5. as 4, with Rz1 cut to 1.3 kOhm
+     - undershoot 44.8 mV at ff_hot; ss_cold, 10 pF, 10 mA 36.7 deg; worst locked points 30.9 deg
+       (ff_hot, 1 nF, 0.1 mA) and 34.8 deg (ss_cold, 100 nF, 0.1 mA), 9 of 24 under 45 deg; noise
+       56.3 uVrms at ff_hot, 100 nF
+   * - 6. Mc cut to 30 um for 60 uA, to hold gm_c by its inversion level
+     - E at 0.453 V at ss_cold, under its 0.5 V window; the loop bench refuses the operating point
+   * - 7. a dip boost: a copy of Mc at 1/10 of its density against a 2 uA PBIAS unit, the current
+       that the copy falls short by mirrored 100 times onto A
+     - the output still collapses (to 3 mV to 7 mV over three sizes): the boost's gate rises
+       0.15 us into the edge and lifts VOUT back to 1.14 V for about 50 ns, after which the pass
+       gate has not moved far enough
+
+The noise bench's split by block shows where the source resistor fails (attempts 3 to 5, ff_hot,
+100 nF): the bias block's share rose from 16.5 uVrms to 41.2 uVrms and 50.8 uVrms while the FVF's
+own stayed near 11 uVrms. NBIAS noise reaches A through I_B, whose transconductance grows with its
+current, and the resistor lowers the gm of Mc that turns that current into output voltage.
+
+Fix: none kept; attempt 3 was taken out again. The direction that the figures leave is I_B near
+45 uA to 60 uA with its gate filtered apart from NBIAS, so that its noise does not grow with it,
+and Rz1 lowered with it.
+
 E clamp held off during load steps
 ----------------------------------
 
