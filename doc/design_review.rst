@@ -326,7 +326,9 @@ leaves, unless a scratch run is named.
        (0.21 V/us), so M5 runs out of gate drive within the edge, and a dip path that idles off
        could not be made to engage within the edge (failures page). I_B at 45 uA with a source
        resistor on Mc took the dip to 181 mV but the output noise to 45.6 uVrms through NBIAS, and
-       was taken out (failures page, "Slew of A across the ladder on a step from light load")
+       was taken out (failures page, "Slew of A across the ladder on a step from light load"). A
+       dip path into M held the step only beside a bleed that makes the light-load loop oscillate,
+       and its own loop read negative margins when it conducted (D1 to D7)
      - steps (own rows step_dip and step_settle): listed as unmet with their figures
    * - G2
      - Load release was never measured; 10 mA to 0 lifts the output to 1.36 V to 1.39 V
@@ -446,3 +448,68 @@ worked them through on the schematic, with mismatch and transients. P1 to P8 are
      - low
      - M5 stays at 40/0.5
      - mc_headroom
+
+Review of the dip path
+----------------------
+
+A dip path into M (failures page, "Dip path into the mirror node", change 2) was read by one
+reviewer who had no part in it, and worked through in scratch runs with tetrel_fvf as a schematic
+and the other leaves extracted. Its loop probe injects at the M8 gates, so the loop through M5
+and the loop through the path are both open; it read 19.0 deg at ff_hot, 1 nF, 0.1 mA on the
+committed cells against 17.9 deg from the loop bench's break at M5. D1 to D7 are its findings.
+The 36 grid points, the comparator's offset spread, start-up at ff_hot, PSRR and a drawn path
+were not run. The path is not in the design, so no row covers these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A start-up with a 10 us ramp at tt, 100 pF and at ss_cold, 10 pF, both with no load, ends in
+       a limit cycle (1.02 V to 1.33 V, a pulse of Pq every 0.45 us) that the settled state does
+       not show
+     - high
+     - The path was not kept
+     - startup with the path, scratch run
+   * - D2
+     - Held on by a dc sink at ZS, the path takes the shunt margin at ss_cold, 10 pF, 10 mA from
+       21.5 deg to -13.6 deg (Pq 18 uA), -30.4 deg (61 uA) and -36.7 deg (109 uA); at tt -1.0 deg to
+       -32.2 deg
+     - high
+     - The path was not kept; its gain is flat and past the ladder
+     - loop with a break at the M8 gates, scratch run
+   * - D3
+     - The step from no load at ss_cold, 10 pF reaches 1.0772 V (123 mV), over the step_dip limit,
+       and rings at about 25 ns during the edge; two of six mismatch seeds collapse
+     - high
+     - The path was not kept; step_dip stays listed as unmet
+     - steps with the path, scratch run
+   * - D4
+     - At tt and ff_hot the step is carried by the 6 uA bleed, not the path (tt, 10 pF: 1.1162 V
+       with it, 1.1153 V with the bleed alone)
+     - high
+     - The path was not kept
+     - as D3
+   * - D5
+     - The 6 uA bleed triples M5's idle current: 7.3 deg at ff_hot, 1 nF, 0.1 mA, and the output
+       oscillates with no load at 100 pF (3.1 MHz) and 1 nF (1.25 MHz)
+     - high
+     - The bleed stays at 1 uA
+     - pm_shunt and steps, scratch run
+   * - D6
+     - Pq idles at 2.9 uA to 3.2 uA at ff_hot, no load, over eight mismatch seeds, swallowed by the
+       bleed rather than held off by construction
+     - low
+     - The path was not kept
+     - idle operating point, scratch run
+   * - D7
+     - The quiescent current rises by 10 uA to 14 uA (134 uA to 143 uA at ff_hot, 7 uA under the
+       limit)
+     - medium
+     - The path was not kept
+     - quiescent, scratch run

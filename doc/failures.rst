@@ -724,3 +724,61 @@ could not show it either.
 Fix: the path was removed. A release path needs its gain shaped like the ladder's, a sensor
 referred to I_B alone with its drain voltage matched to Mc's, and a break that opens it for the
 loop bench.
+
+Dip path into the mirror node
+-----------------------------
+
+A dip path was tried in scratch runs of the steps, load_step and noise decks that ``signoff sim
+signoff/tetrel.toml`` wrote at 0a16f4e and 6c64b69 (whose leaves other than tetrel_fvf are the
+same), with tetrel_fvf as a schematic and every other leaf extracted. A sensor (pfet_01v8_lvt
+48/1, gate on VSET, source on VOUT) worked against a 4 uA NBIAS sink at node ZS. When VOUT dips
+against VSET the sensor falls short of the sink, a diode from VOUT (pfet_01v8_lvt 2/0.5) carries
+the shortfall, and its copy Pq (100/0.5) adds 50 times that current at M, beside M5. At idle the
+sensor carries more than the sink, ZS sits 24 mV to 33 mV under VOUT and Pq is off apart from
+leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Change
+     - Figures
+   * - 1. Pq 200/0.5, bleed on M at 1 uA
+     - ff_hot, no load: Pq leaks 5.1 uA into M at a gate drive of 3 mV, since its drain sits 1.3 V
+       below its source (drain-induced barrier lowering). The output rests at 1.56 V to 1.78 V and
+       VSET at its floor
+   * - 2. Pq 100/0.5, bleed at 6 uA to swallow its 3 uA of leakage
+     - step_dip 112.6 mV at ss_cold, 10 pF, from no load (1192 mV before), 110.1 mV at ss_cold,
+       100 pF, 84.5 mV at tt, 100 pF, 74.7 mV at ff_hot, 10 pF; step_settle 3.3 us to 5.6 us;
+       undershoot 38.5 mV at ff_hot, 36.1 mV at ss_cold, 37.8 mV at tt; noise 28.0 uVrms at
+       ff_hot, 100 nF. But at ff_hot, 100 pF the output oscillates with no load after the release
+       (1.17 V to 1.23 V at 3.1 MHz), the tt, 10 pF point found no dc operating point, and
+       release_peak is unchanged (1.286 V to 1.343 V)
+   * - 3. the 6 uA bleed without the path
+     - the same oscillation at ff_hot, 100 pF, no load (1.155 V to 1.241 V); the step from no load
+       at ss_cold, 10 pF still collapses
+   * - 4. Pq 50/1 (0.17 uA of leakage at ff_hot), bleed at 1 uA and at 3 uA
+     - ff_hot quiet after the release; the step from no load at ss_cold, 10 pF collapses (0.03 V
+       0.6 us into the edge). Pq 100/1 and 150/1, and an 8 uA sink with the sensor doubled, also
+       collapse
+   * - 5. Pq into its own diode with its own 6 uA bleed, copied four times onto PG
+     - ff_hot quiet; at ss_cold the path switches fully on and off (ZS between 0.16 V and 1.01 V)
+       and the output collapses 1.5 us into the edge
+
+One reviewer worked change 2 through in its own scratch runs ("Review of the dip path" on the
+design review page): held on by a dc sink at ZS with Pq at 18 uA to 109 uA, the shunt margin at
+ss_cold, 10 pF, 10 mA read -13.6 deg to -36.7 deg on a break at the M8 gates (21.5 deg idle),
+and a start-up with a 10 us ramp at tt, 100 pF and at ss_cold, 10 pF ends in a limit cycle
+(1.02 V to 1.33 V) that the settled state does not show.
+
+Cause: the path's gain from VOUT to M is the sensor's transconductance times 50, flat in
+frequency and past the ladder, so whenever it conducts it moves the crossover far above the PG
+pole. Carrying 200 uA within the 120 mV dip limit needs some 2 mS, twice gm_c, so a path that is
+strong enough is also too strong for the margin unless its gain falls with frequency. The path
+held the ss_cold step only together with the 6 uA bleed, which triples M5's idle current and gm
+and with it the light-load crossover (7.3 deg at ff_hot, 1 nF, 0.1 mA on the reviewer's break).
+The loop bench's break at M5's gate leaves any path into M closed, so the pm rows cannot show it.
+
+Fix: none; the path is not in the design. A dip path needs its gain shaped in frequency, a bleed
+that does not raise M5's idle current at ff_hot, and a loop bench break at the M8 gates that
+opens every path into M.
