@@ -743,7 +743,7 @@ leakage.
 
    * - Change
      - Figures
-   * - 1. Pq 200/0.5, bleed on M at 1 uA
+   * - 1. a sensor of 12/1 against 2 uA, Pz 1/0.5, Pq 200/0.5, bleed on M at 1 uA
      - ff_hot, no load: Pq leaks 5.1 uA into M at a gate drive of 3 mV, since its drain sits 1.3 V
        below its source (drain-induced barrier lowering). The output rests at 1.56 V to 1.78 V and
        VSET at its floor
@@ -764,6 +764,10 @@ leakage.
    * - 5. Pq into its own diode with its own 6 uA bleed, copied four times onto PG
      - ff_hot quiet; at ss_cold the path switches fully on and off (ZS between 0.16 V and 1.01 V)
        and the output collapses 1.5 us into the edge
+   * - 6. Pq 50/1 into its own diode with a 2 uA bleed, copied twice as a sink on X2, the lower
+       ladder node, instead of onto PG
+     - ff_hot quiet; at ss_cold, 10 pF the output is down to 0.46 V 0.2 us into the edge and
+       collapses, since X2 reaches A only through 9.4 kOhm of the ladder
 
 One reviewer worked change 2 through in its own scratch runs ("Review of the dip path" on the
 design review page): held on by a dc sink at ZS with Pq at 18 uA to 109 uA, the shunt margin at
