@@ -485,7 +485,7 @@ were not run. The path is not in the design, so no row covers these cases.
      - loop with a break at the M8 gates, scratch run
    * - D3
      - The step from no load at ss_cold, 10 pF reaches 1.0772 V (123 mV), over the step_dip limit,
-       and rings at about 25 ns during the edge; two of six mismatch seeds collapse
+       and rings at about 25 ns during the edge; of four mismatch seeds two collapse
      - high
      - The path was not kept; step_dip stays listed as unmet
      - steps with the path, scratch run
@@ -496,8 +496,9 @@ were not run. The path is not in the design, so no row covers these cases.
      - The path was not kept
      - as D3
    * - D5
-     - The 6 uA bleed triples M5's idle current: 7.3 deg at ff_hot, 1 nF, 0.1 mA, and the output
-       oscillates with no load at 100 pF (3.1 MHz) and 1 nF (1.25 MHz)
+     - The 6 uA bleed triples M5's idle current: at ff_hot, 1 nF, 0.1 mA 7.3 deg with the path and
+       2.2 deg with the bleed alone (19.0 deg committed), and with the path the output oscillates
+       with no load at 100 pF (3.1 MHz) and 1 nF (1.25 MHz)
      - high
      - The bleed stays at 1 uA
      - pm_shunt and steps, scratch run

@@ -748,7 +748,8 @@ leakage.
        below its source (drain-induced barrier lowering). The output rests at 1.56 V to 1.78 V and
        VSET at its floor
    * - 2. Pq 100/0.5, bleed at 6 uA to swallow its 3 uA of leakage
-     - step_dip 112.6 mV at ss_cold, 10 pF, from no load (1192 mV before), 110.1 mV at ss_cold,
+     - step_dip 112.6 mV at ss_cold, 10 pF, from no load (1192 mV before; 123 mV on a scratch deck
+       of the same step, "Review of the dip path", D3), 110.1 mV at ss_cold,
        100 pF, 84.5 mV at tt, 100 pF, 74.7 mV at ff_hot, 10 pF; step_settle 3.3 us to 5.6 us;
        undershoot 38.5 mV at ff_hot, 36.1 mV at ss_cold, 37.8 mV at tt; noise 28.0 uVrms at
        ff_hot, 100 nF. But at ff_hot, 100 pF the output oscillates with no load after the release
@@ -780,7 +781,8 @@ frequency and past the ladder, so whenever it conducts it moves the crossover fa
 pole. Carrying 200 uA within the 120 mV dip limit needs some 2 mS, twice gm_c, so a path that is
 strong enough is also too strong for the margin unless its gain falls with frequency. The path
 held the ss_cold step only together with the 6 uA bleed, which triples M5's idle current and gm
-and with it the light-load crossover (7.3 deg at ff_hot, 1 nF, 0.1 mA on the reviewer's break).
+and with it the light-load crossover (at ff_hot, 1 nF, 0.1 mA on the reviewer's break, 7.3 deg
+with the path and 2.2 deg with the bleed alone).
 The loop bench's break at M5's gate leaves any path into M closed, so the pm rows cannot show it.
 
 Fix: none; the path is not in the design. A dip path needs its gain shaped in frequency, a bleed
