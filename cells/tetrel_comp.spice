@@ -2,12 +2,14 @@
 .subckt tetrel_comp A PG VOUT VSS
 
 * rc ladder, a to vout
-* the gain from vout to a falls from about 35 to 1 in two steps; lowering it further at light load
-* costs the undershoot, raising it costs the margin with 300 pF to 10 nF
-XRz1 A X1 VSS sky130_fd_pr__res_high_po w=2.85 l=15.44 $ 1.9 kOhm with its heads, high-frequency gain
-XCc1 X1 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33 $ 60 pF
+* the gain from vout to a falls from about 35 to 1 in three steps, spread so that no crossover from
+* 1 uF (10 kHz) to 10 pF (60 MHz) meets more than about 50 deg of ladder lag
+XRz1 A X1 VSS sky130_fd_pr__res_high_po w=2.85 l=12.9 $ 1.6 kOhm with its heads; its pole with node a sets the 10 mA, 10 pF margin
+XCc1 X1 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 $ 73 pF, keeps rz1 cc1 near 1.4 MHz
 XRz2 X1 X2 VSS sky130_fd_pr__res_high_po w=0.69 l=14.81 $ 7.5 kOhm, mid-band gain for the load step
 XCc2 X2 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44 $ 80 pF
+XRz3 X2 X3 VSS sky130_fd_pr__res_high_po w=0.69 l=63.4 $ 30 kOhm, third step: its zero near 26 kHz lifts the 100 nF to 1 uF crossovers
+XCc3 X3 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110 $ 200 pF
 
 * miller around the pass device
 XCp PG VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 $ 5.5 pF, holds 10 pF at 10 mA

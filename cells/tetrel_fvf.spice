@@ -26,4 +26,14 @@ XMfl PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * shunt crossover; the resistor adds 14 uS there and sets the gain from m8 to the pass device
 XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt with no load; 20 kOhm keeps the start-up sink from starting a light load at ss, -40 C
 
+* light-load fold
+* two pass units with the drain near 0.6 V, so at light load they carry more of the pass current than the
+* diode replica; their current, limited by a pbias source, leaves m through mnm, so pg gains conductance
+* through the mirror at light load while m8 carries none of it at 10 mA
+XMrf1 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pass unit, tracks the array
+XMrf2 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMlf SF PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 40 uA limit, 40 pbias units
+XMnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold diode, 40 uA at 0.6 V
+XMnm M D VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the fold current out of m
+
 .ends tetrel_fvf

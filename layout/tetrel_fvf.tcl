@@ -1,4 +1,4 @@
-# tetrel_fvf: mc and its sink below, the drive row above, resistors and c_sh to the east
+# tetrel_fvf: mc and its sink below, the drive row above, the fold row at the bottom, resistors and c_sh to the east
 # every net runs on a metal4 track in the channel between the rows; metal3 stubs drop onto the device bars
 
 load tetrel_fvf -force
@@ -21,7 +21,7 @@ proc stub {x y1 y2} {
 proc mid {range} { expr {([lindex $range 0] + [lindex $range 1]) / 2} }
 
 # channel tracks
-set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600]
+set track [dict create VSS 1400 A 1600 NBIAS 1800 PG 2000 M 2200 VIN 2400 A_SHIFT 2600 D -1600]
 set pintop 6600
 
 # mc and its sink
@@ -47,11 +47,43 @@ r metal1 4460 4732 4540 4960
 v via1 4474 4860 4526 4940
 r metal2 4455 4850 4545 4950
 
+# fold row
+set fold -3400
+set mlf [fingers mlf sky130_fd_pr__pfet_01v8 16 2 10 -446 $fold [concat [lrepeat 5 VIN SF] VIN] VIN]
+set mnd [fingers mnd sky130_fd_pr__nfet_01v8 8 0.5 6 7200 $fold {VSS D VSS M VSS D VSS} VSS]
+
+# fold pass units
+# draw their straps here, not with fingers: fingers ties the guard to a strip bar, and no strip is on vin.
+# at this length the gate contacts alternate ends, so pg drops through both straps
+set rf 5900
+device mrf sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 2 guard 1 gtc 0 gbc 0 viagl 100 viagr 100
+place mrf $rf $fold
+foreach y1 [list [expr {$fold + 1041}] [expr {$fold - 1130}]] {
+    set y2 [expr {$y1 + 89}]
+    r metal1 [expr {$rf - 77}] $y1 [expr {$rf + 77}] $y2
+    r metal2 [expr {$rf - 233}] $y1 [expr {$rf + 233}] $y2
+    v via1 [expr {$rf - 67}] [expr {$y1 + 18}] [expr {$rf - 15}] [expr {$y2 - 18}]
+}
+
+# bars, sf and vin run on from mlf
+set east [lindex [dict get $mlf x] 1]
+foreach {net x1 y1 y2 offsets} [list \
+        SF $east -940 -354 {-96 96} \
+        D [expr {$rf - 270}] -294 292 0 \
+        VIN $east 352 938 {-210 210}] {
+    r metal2 $x1 [expr {$fold + $y1}] [expr {$rf + 270}] [expr {$fold + $y2}]
+    foreach dx $offsets {
+        set x [expr {$rf + $dx}]
+        r metal1 [expr {$x - 26}] [expr {$fold + $y1 + 10}] [expr {$x + 26}] [expr {$fold + $y2 - 10}]
+        v via1 [expr {$x - 26}] [expr {$fold + $y1 + 20}] [expr {$x + 26}] [expr {$fold + $y2 - 20}]
+    }
+}
+
 # stubs up to the pins
 foreach {name x from} [list \
-        PBIAS -2800 [mid [dict get $msh gate]] \
+        PBIAS -2800 [mid [dict get $mlf gate]] \
         A_SHIFT -2540 [dict get $track A_SHIFT] \
-        VIN -2280 [dict get $track VIN] \
+        VIN -2280 [mid [dict get $mlf VIN]] \
         VOUT -1100 [mid [dict get $mc VOUT]] \
         SM5 -860 [mid [dict get $m5 SM5]] \
         GM5 -380 [mid [dict get $m5 gate]] \
@@ -65,11 +97,12 @@ foreach {name x from} [list \
     if {[dict exists $track $name]} { pad3 $x [dict get $track $name] }
     pin $name metal3 [expr {$x - 45}] [expr {$pintop - 400}] [expr {$x + 45}] $pintop
 }
+pad2 -2800 [mid [dict get $msh gate]]
 pad2 -2540 [mid [dict get $msh A_SHIFT]]
 pad2 -2280 [mid [dict get $msh VIN]]
 pad2 1240 [mid [dict get $mir PG]]
 
-# stubs down to the tracks
+# stubs to the tracks
 foreach {net x from} [list \
         A -1400 [mid [dict get $mc A]] \
         A 3400 [mid [dict get $mib A]] \
@@ -81,7 +114,12 @@ foreach {net x from} [list \
         VSS 2840 [mid [dict get $mbl VSS]] \
         PG 3471 4600 \
         NBIAS 4500 4900 \
-        VSS 5129 4600] {
+        VSS 5129 4600 \
+        PG $rf [expr {$fold - 1085}] \
+        D [expr {$rf + 180}] $fold \
+        M 6600 [mid [dict get $mnd M]] \
+        VSS 6765 [mid [dict get $mnd VSS]] \
+        D 7000 [mid [dict get $mnd D]]] {
     set y [dict get $track $net]
     stub $x $from $y
     pad2 $x $from
@@ -90,6 +128,8 @@ foreach {net x from} [list \
 pad2 760 [mid [dict get $mir M]]
 pad2 760 [expr {9200 - [mid [dict get $mir gate]]}]
 pad2 2600 [expr {9200 - [mid [dict get $mbl gate]]}]
+pad2 $rf [expr {$fold + 1085}]
+pad2 7000 [mid [dict get $mnd gate]]
 
 # level-shift resistor, ten bars in series from a_shift to a
 device rsh sky130_fd_pr__res_high_po_0p69 w 0.69 l 23 nx 10 guard 1 viagl 100 viagr 100
@@ -131,7 +171,7 @@ r metal3 12300 -3900 19186 8500
 pad3 12500 [dict get $track A]
 
 # tracks
-foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 2360 VIN -2280 10181 A_SHIFT -2540 13200} {
+foreach {net x1 x2} {VSS 1000 9999 A -1400 12500 NBIAS 2600 4500 PG 1240 11819 M -620 6600 VIN -2280 10181 A_SHIFT -2540 13200 D 6080 7000} {
     set y [dict get $track $net]
     r metal4 [expr {$x1 - 45}] [expr {$y - 40}] [expr {$x2 + 45}] [expr {$y + 40}]
 }
