@@ -113,7 +113,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit 6c64b69 (2026-12-23 04:21 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit d904419 (2026-12-23 12:14 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -122,35 +122,35 @@ scripts. The rows from startup_loaded on are the project's own.
 |---|---|---|---|---|---|
 | function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | extracted | met |
 | function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | extracted | met |
-| noise | 40 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | met |
-| pm_outer | 45 deg or more | 68.992 deg | ff_hot cload=1u iload=0.1m | extracted | met |
-| pm_shunt | 45 deg or more | 18.374 deg | ff_hot cload=1n iload=0.1m | extracted | missed |
-| undershoot | 50 mV or less | 48.089 mV | ff_hot | extracted | met |
-| psrr_1k | 36 dB or more | 37.54 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
-| output_error | 3 % or less | 0.02183 % | ff_hot iload=0 | extracted | met |
-| output_error_mismatch | 3 % or less | 0.40316 % | tt iload=10m sample 10 | extracted | met |
-| quiescent | 150 uA or less | 99.802 uA | tt | extracted | met |
-| startup | 300 us or less | 209.47 us | ss_cold temp=105 | extracted | met |
-| model_undershoot | 20 % or less | 6.593 % | ss_cold | model | met |
-| noise_stretch | 20 uVrms or less | 29.917 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
-| psrr_100k | 30 dB or more | 21.803 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
-| startup_loaded | 300 us or less | 158.07 us | ss_cold temp=-40 | extracted | met |
-| short_recovery | 300 us or less | 148.09 us | ss_cold temp=-40 | extracted | met |
-| startup_peak_1u | 1.26 V or less | 1.2009 V | ff_hot cload=1u vdd=1.98 | extracted | met |
-| startup_peak | 1.26 V or less | 1.265 V | ss_cold temp=105 | extracted | missed |
+| noise | 40 uVrms or less | 30.234 uVrms | ff_hot cload=100n iload=1m | extracted | met |
+| pm_outer | 45 deg or more | 64.003 deg | ff_hot cload=1u iload=0.1m | extracted | met |
+| pm_shunt | 45 deg or more | 32.696 deg | ss_cold cload=10p iload=10m | extracted | missed |
+| undershoot | 50 mV or less | 46.888 mV | ss_cold | extracted | met |
+| psrr_1k | 36 dB or more | 37.58 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
+| output_error | 3 % or less | 0.021564 % | ff_hot iload=0 | extracted | met |
+| output_error_mismatch | 3 % or less | 0.45043 % | tt iload=0 sample 17 | extracted | met |
+| quiescent | 150 uA or less | 109.02 uA | tt | extracted | met |
+| startup | 300 us or less | 199.23 us | ss_cold temp=105 | extracted | met |
+| model_undershoot | 20 % or less | not measured |  |  | not measured |
+| noise_stretch | 20 uVrms or less | 30.234 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
+| psrr_100k | 30 dB or more | 21.593 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
+| startup_loaded | 300 us or less | 164.37 us | ss_cold temp=-40 | extracted | met |
+| short_recovery | 300 us or less | 151.74 us | ss_cold temp=-40 | extracted | met |
+| startup_peak_1u | 1.26 V or less | 1.2008 V | ff_hot cload=1u vdd=1.98 | extracted | met |
+| startup_peak | 1.26 V or less | 1.2659 V | ff_hot temp=-40 | extracted | missed |
 | startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
 | short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
-| pm_shunt_between | 45 deg or more | 16.208 deg | ff_hot cload=300p iload=0.1m | extracted | missed |
-| pm_outer_between | 45 deg or more | 88.645 deg | ff_hot cload=30n iload=0.1m | extracted | met |
-| mc_headroom | 0.15 V or more | 0.21409 V | ff_hot iload=0 | extracted | met |
-| sink_headroom | 0.15 V or more | 0.23117 V | ss_cold iload=10m | extracted | met |
-| startup_sink_off | 53 uV or less | 0.03117 uV | tt iload=0 sample 21 | extracted | met |
-| step_dip | 120 mV or less | 1192 mV | ss_cold cload=10p | extracted | missed |
-| release_peak | 1.26 V or less | 1.3923 V | ff_hot cload=10p | extracted | missed |
-| step_settle | 20 us or less | 116.83 us | ss_cold cload=10p | extracted | missed |
-| model_mirror | 3.7 to 4.3 | 3.9316 | tt | model | met |
-| model_pm_outer | 10 deg or less | 2.7548 deg | ff_hot | model | met |
-| model_pm_shunt | 10 deg or less | 9.015 deg | ff_hot | model | met |
+| pm_shunt_between | 45 deg or more | 33.801 deg | ss_cold cload=30p iload=10m | extracted | missed |
+| pm_outer_between | 45 deg or more | 87.95 deg | ff_hot cload=30n iload=0.1m | extracted | met |
+| mc_headroom | 0.15 V or more | 0.29581 V | ff_hot iload=0 | extracted | met |
+| sink_headroom | 0.15 V or more | 0.2242 V | ss_cold iload=10m | extracted | met |
+| startup_sink_off | 53 uV or less | 0.030059 uV | tt iload=0 sample 7 | extracted | met |
+| step_dip | 120 mV or less | 1191.1 mV | ss_cold cload=10p | extracted | missed |
+| release_peak | 1.26 V or less | 1.355 V | ff_hot cload=10p | extracted | missed |
+| step_settle | 20 us or less | 117.57 us | ss_cold cload=10p | extracted | missed |
+| model_mirror | 3.7 to 4.3 | not measured |  |  | not measured |
+| model_pm_outer | 10 deg or less | not measured |  |  | not measured |
+| model_pm_shunt | 10 deg or less | not measured |  |  | not measured |
 
 <!-- end of results table -->
 
