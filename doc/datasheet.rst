@@ -21,6 +21,7 @@ Block diagram
                         Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                         A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
                         RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
+                        fold: 2 units, 40 uA limit, half their current out of M
                         start-up sink on PG (FB against VREF) with E clamp
     bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 
@@ -164,13 +165,14 @@ points at which it misses are listed under Points outside the limits in the elec
 characteristics.
 
 - The shunt loop's phase margin (pm_shunt, pm_shunt_between) is under its limit at some
-  capacitances and load currents, which the phase-margin figure shows. At light load the output
-  pole, the pass-gate pole and the ladder's step meet at the crossover, and a lower mid-band gain
-  costs the undershoot (Design failures, "Shunt margin at light load with 30 pF to 30 nF" and
-  "Shunt margin with the second-version loop").
+  capacitances and load currents, which the phase-margin figure shows: 12 of 90 points, at 10 mA
+  with 10 pF to 100 pF (Rz1 with node A and the pass-gate pole), at 0.1 mA with 1 uF and at 10 mA
+  with 100 nF (the ladder's lowest steps), and at ff_hot with 10 pF to 30 pF and 0.1 mA (the
+  pass-gate pole). A smaller Rz1 costs the undershoot (Design failures, "Shunt margin with the
+  light-load fold and the third rung").
 - Load steps over the full range (step_dip, release_peak, step_settle) miss their limits. From
-  no load to 10 mA at ss, -40 C the output falls to nearly zero before the start-up sink brings
-  it back (Design failures, "Output collapse at ss_cold on a step from light load").
+  no load to 10 mA at ss, -40 C the output falls to nearly zero, and at tt to 0.35 V, before the
+  start-up sink brings it back (Design failures, "Output collapse at ss_cold on a step from light load").
 - The start-up peak with 100 pF and no load (startup_peak) exceeds its limit at some corners.
   The peak of the last kicks moves with every change to the start-up cell (Design failures,
   "Start-up peak on the extracted leaves").

@@ -341,28 +341,36 @@ leaves, unless a scratch run is named.
    * - G3
      - The light-load shunt margin is set by a starved PG pole
      - high
-     - Not mended. Cutting the PG-VOUT capacitor or a cascoded replica with more units broke the
-       10 mA, 10 pF points or the dc loop (failures page, attempts 1 and 3)
-     - pm_shunt, pm_shunt_between: listed as unmet
+     - Mended in part. Cutting the PG-VOUT capacitor or a cascoded replica with more units broke the
+       10 mA, 10 pF points or the dc loop (failures page, attempts 1 and 3). A light-load fold (two
+       pass units at about 0.6 V of drain, limited to 40 uA, half their current out of M) gives PG
+       a conductance through the mirror that M8 does not carry at 10 mA; ff_hot, 1 nF, 0.1 mA went
+       from 18.4 deg to 47.0 deg, and ff_hot with 10 pF to 30 pF at 0.1 mA still misses (42.8 deg,
+       PG 41.7 deg)
+     - pm_shunt, pm_shunt_between: listed as unmet, 12 of 90 points under 45 deg
    * - G4
      - The shunt margin with 100 nF to 1 uF is set by the ladder's lowest pole
      - high
-     - Not mended. A third rung (19 kOhm with 239 pF) was drawn and took the locked misses from 16
-       to 6, but the undershoot rose to 50.58 mV at ff_hot on the extracted leaves (failures page),
-       so the ladder keeps its two rungs
+     - Mended in part. A third rung of 30 kOhm with 200 pF is drawn beside the light-load fold,
+       which lowers the undershoot enough to pay for it (46.9 mV worst). At 1 uF with 0.1 mA the
+       crossover falls to about 10 kHz, where the rung's zero is still above it (38.1 deg at tt),
+       and 100 nF with 10 mA reads 43.1 deg to 44.5 deg
      - pm_shunt at 100 nF and 1 uF: listed as unmet; the loop bench prints the ladder's lag at
        each point
    * - G5
      - The shunt margin at 10 mA with 10 pF to 100 pF is set by Rz1 and node A
      - medium
-     - Not mended. A smaller Rz1 with a larger C1 steepened the ladder's steps at mid
-       capacitances (failures page, attempt 2)
+     - Mended in part. Rz1 went from 1.9 kOhm to 1.6 kOhm with C1 from 60 pF to 73 pF; ss_cold,
+       10 pF, 10 mA reads 32.7 deg (24.0 deg before, ladder 55 deg, PG 40 deg at 59 MHz). A
+       smaller Rz1 mends these points but the undershoot rises to 65 mV and more (failures page,
+       "Shunt margin with the light-load fold and the third rung")
      - pm_shunt at 10 pF and 10 mA: listed as unmet
    * - H1
      - A linear loop within the lag budget cannot meet the undershoot row by itself
      - high
      - Confirmed: the third rung alone moved the undershoot over its limit, and no dip path that
-       idles off engaged within the edge. The undershoot is still carried by the two-rung ladder
+       idles off engaged within the edge. With the light-load fold the three-rung ladder holds the
+       undershoot at 46.9 mV, and the full-range steps from no load got worse at tt and ff_hot
      - undershoot (locked row)
    * - H2
      - A conducting class-AB path with flat gain crosses over far above the PG pole
@@ -387,7 +395,8 @@ leaves, unless a scratch run is named.
    * - H5
      - The PG pole needs about 2 pF on PG to sit seven times above the light-load crossover
      - medium
-     - Not mended (G3)
+     - Not mended as such. PG keeps its 5.5 pF to VOUT; the fold raises its conductance at light
+       load instead (G3)
      - pm_shunt at ff_hot with 0.1 mA
 
 Review of the proposed drive

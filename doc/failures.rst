@@ -788,3 +788,211 @@ The loop bench's break at M5's gate leaves any path into M closed, so the pm row
 Fix: none; the path is not in the design. A dip path needs its gain shaped in frequency, a bleed
 that does not raise M5's idle current at ff_hot, and a loop bench break at the M8 gates that
 opens every path into M.
+
+Shunt margin with the light-load fold and the third rung
+--------------------------------------------------------
+
+Scratch runs of the loop bench over 30 points a corner and of the load_step bench at tt, ss_cold
+and ff_hot, with tetrel_fvf and tetrel_comp as schematics and every other leaf extracted (netlists
+of the signoff run at 6c64b69). The first line is the committed design on that mix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 12 22
+
+   * - Change
+     - Worst
+     - Misses
+     - Undershoot
+     - Where the worst point lies
+   * - two rungs, diode replica
+     - 15.7 deg
+     - 36 of 90
+     - 46.7 mV
+     - ff_hot, 300 pF, 0.1 mA
+   * - 1. third rung, 30 kOhm with 200 pF
+     - 15.7 deg
+     - 25 of 90
+     - 48.9 mV
+     - ff_hot, 300 pF, 0.1 mA
+   * - 2. both replica units moved to D, a diode at about 0.6 V mirrored out of M at 1/4, no limit
+     - 31.7 deg
+     - 32 of 90
+     - not run
+     - ss_cold, 100 pF, 10 mA; at 10 mA the fold's own loop crosses far above the mirror poles
+       and three points had no dc solution
+   * - 3. change 1 and four more diode units behind a 30 uA PBIAS source
+     - 32.2 deg
+     - 10 of 90
+     - 48.3 mV
+     - ff_hot, 300 pF, 0.1 mA
+   * - 4. change 1 and a fold: two units with a 40 uA PBIAS limit, a quarter of their current out
+       of M
+     - 33.6 deg
+     - 13 of 90
+     - 42.3 mV
+     - ss_cold, 30 pF, 10 mA
+   * - 5. changes 3 and 4 together
+     - 33.1 deg
+     - 11 of 90
+     - 42.9 mV
+     - ss_cold, 30 pF, 10 mA
+   * - 6. change 1 with Rz1 0.95 kOhm and C1 120 pF
+     - 17.7 deg
+     - 41 of 90
+     - 120.6 mV
+     - ff_hot, 300 pF, 0.1 mA
+   * - 7. change 1 with Rz1 1.27 kOhm and C1 91 pF
+     - 18.1 deg
+     - 36 of 90
+     - 65.0 mV
+     - ff_hot, 300 pF, 0.1 mA
+   * - 8. change 4 with Rz1 1.6 kOhm and C1 73 pF
+     - 39.6 deg
+     - 11 of 90
+     - 46.9 mV
+     - tt, 1 uF, 0.1 mA
+   * - 9. change 8 with half of the fold current out of M (drawn)
+     - 39.2 deg
+     - 8 of 90
+     - 43.1 mV
+     - tt, 1 uF, 0.1 mA
+   * - 10. changes 5 and 8 together
+     - 38.3 deg
+     - 7 of 90
+     - 46.7 mV
+     - tt, 1 uF, 0.1 mA
+   * - 11. change 10 with Rz3 45 kOhm
+     - 41.0 deg
+     - 10 of 90
+     - 46.3 mV
+     - tt, 1 uF, 0.1 mA
+
+The fold is what makes the third rung affordable. Its units run with about 0.6 V on their drains,
+so at light load they carry more of the pass current than the diode replica at its own Vsg, and
+since their current leaves M, PG gains conductance through the mirror (twice their gm, since M8
+copies M7 four times) while M8 does not carry their current. At 10 mA the PBIAS source limits the fold to 40 uA, so M5 supplies
+at most 20 uA more and the fold's own loop is open there. Change 9 was drawn because it misses
+one point more than change 10 but keeps 3.6 mV more of the undershoot and needs no extra diode
+units.
+
+Change 9 on the extracted leaves (``signoff run signoff/tetrel.toml`` at d904419): 8 of the 36
+locked points under 45 deg (16 before), 4 of the 54 between them (20 before), worst 32.7 deg and
+33.8 deg. The undershoot is 46.9 mV at ss_cold (48.1 mV at ff_hot before), pm_outer 64.0 deg at
+ff_hot, 1 uF, 0.1 mA (69.0 deg before, the shunt crossover at 1 uF now lies near 10 kHz), and
+the quiescent current 109.0 uA. The points still missed, with the stage lags that the loop bench
+prints at the shunt crossover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 10 10 10 10
+
+   * - Point
+     - Margin
+     - Crossover
+     - Output
+     - Ladder
+     - PG
+     - Mirror
+   * - ss_cold, 10 pF, 10 mA
+     - 32.7 deg
+     - 59 MHz
+     - 49.2
+     - 55.1
+     - 39.9
+     - 3.2
+   * - ss_cold, 30 pF, 10 mA
+     - 33.8 deg
+     - 53 MHz
+     - 63.5
+     - 50.6
+     - 29.4
+     - 3.0
+   * - tt, 1 uF, 0.1 mA
+     - 38.1 deg
+     - 10 kHz
+     - 89.5
+     - 51.2
+     - 0.2
+     - 0.1
+   * - ff_hot, 1 uF, 0.1 mA
+     - 39.1 deg
+     - 9.6 kHz
+     - 89.4
+     - 50.2
+     - 0.4
+     - -0.1
+   * - tt, 10 pF, 10 mA
+     - 39.7 deg
+     - 51 MHz
+     - 43.5
+     - 50.1
+     - 43.5
+     - 3.6
+   * - tt, 30 pF, 10 mA
+     - 40.3 deg
+     - 46 MHz
+     - 59.0
+     - 46.1
+     - 31.7
+     - 3.4
+   * - ss_cold, 1 uF, 0.1 mA
+     - 41.8 deg
+     - 9.7 kHz
+     - 89.5
+     - 47.7
+     - 0.1
+     - 0.1
+   * - ss_cold, 100 pF, 10 mA
+     - 42.4 deg
+     - 39 MHz
+     - 75.9
+     - 38.8
+     - 21.0
+     - 2.4
+   * - ff_hot, 30 pF, 0.1 mA
+     - 42.8 deg
+     - 6.3 MHz
+     - 79.2
+     - 20.4
+     - 41.7
+     - -3.5
+   * - ff_hot, 10 pF, 0.1 mA
+     - 42.9 deg
+     - 7.9 MHz
+     - 72.1
+     - 19.5
+     - 40.4
+     - 5.7
+   * - ff_hot, 100 nF, 10 mA
+     - 43.1 deg
+     - 280 kHz
+     - 87.4
+     - 49.2
+     - 0.3
+     - 0.1
+   * - tt, 100 nF, 10 mA
+     - 44.5 deg
+     - 287 kHz
+     - 87.5
+     - 47.8
+     - 0.2
+     - 0.1
+
+Cause: three groups remain. At 10 mA with 10 pF to 100 pF the crossover lies at 40 MHz to 60 MHz,
+where Rz1 with the capacitance at A and the PG pole both lag; a smaller Rz1 mends these points but
+the undershoot then rises (changes 6 and 7). At 0.1 mA with 1 uF the crossover has fallen to about
+10 kHz, between the ladder's first pole (near 6 kHz over 353 pF) and the third rung's zero, and at
+100 nF with 10 mA it lies between the third rung's and Rz2's zeros; a larger Rz3 moves the first
+group's lag onto the second (change 11). At ff_hot with 10 pF to 30 pF and 0.1 mA the PG pole
+still lags about 40 deg.
+
+The steps over the full load range are worse at tt and ff_hot than before: from no load to 10 mA
+the dip is 851 mV at tt, 10 pF and 174.8 mV at ff_hot, 10 pF (255.8 mV and 118.5 mV before), since
+the third rung and the smaller Rz1 lower the ladder's gain within the edge, while the release
+peak fell from 1.392 V to 1.355 V. Scratch runs of the steps bench at tt, 100 pF on the same mix
+gave 255.8 mV before, 271 mV with the fold alone, 428 mV with the new ladder alone and 698 mV with
+both.
+
+Fix: none yet for the twelve points. The rows pm_shunt and pm_shunt_between stand in the pending
+list with these figures, and the step rows with theirs.

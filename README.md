@@ -16,6 +16,7 @@ transistor level on the kit's devices.
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                      A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
                      RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
+                     fold: 2 units, 40 uA limit, half their current out of M
                      start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
@@ -58,7 +59,9 @@ amplifier's pair is a cross-quad with four dummies in its own well on TAIL, its 
 sinks are common centroid, and C_SET lies at its west end. The divider's units are interleaved
 between two dummies, the beta multiplier's unit sits in the middle of its four ratio devices
 between dummies, and the compensation's ladder and Miller capacitors share one VOUT bottom-plate
-sheet. The top cell places the eight leaves around one channel, in which every net has a metal5
+sheet, with the third rung's 200 pF above the other two. The light-load fold's two pass units sit
+side by side in the FVF cell, and its 2:1 mirror is one row of six equal fingers with the diode's
+four outside. The top cell places the eight leaves around one channel, in which every net has a metal5
 line and metal4 verticals drop onto each leaf pin, with C_SET and the ladder more than 300 um
 west of the pass array.
 
@@ -67,19 +70,20 @@ west of the pass array.
 Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and one
 row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
 layout, except tetrel_start, whose compact layout was run with `signoff run
-signoff/tetrel_start.toml` at commit a695f42. Wiring is the sum of the extracted capacitors:
+signoff/tetrel_start.toml` at commit a695f42, and tetrel_comp, tetrel_fvf and tetrel_ldo, run with
+`signoff run` on their own configurations with the cells and layout scripts of commit d904419. Wiring is the sum of the extracted capacitors:
 
 | Cell | Area | Wiring | Row | Worst | Limit |
 |---|---|---|---|---|---|
 | tetrel_pass | 468 um2 | 222 fF | drop at 10 mA, gate at 0.3 V | 0.198 V (ss_cold) | 0.42 V or less |
 | tetrel_div | 855 um2 | 7 fF | ratio error, 30 mismatch samples | 0.36 % | within 0.5 % |
-| tetrel_comp | 122,521 um2 | 7.9 pF | ladder capacitance at 1 kHz | 130 pF to 163 pF | 110 pF to 170 pF |
+| tetrel_comp | 255,184 um2 | 19.4 pF | ladder capacitance at 1 kHz | 328 pF to 411 pF | 280 pF to 430 pF |
 | tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
-| tetrel_fvf | 6,980 um2 | 456 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
+| tetrel_fvf | 7,645 um2 | 636 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
 | tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
 | tetrel_start | 17,618 um2 | 567 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
 | tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
-| tetrel_ldo | 859,416 um2 | 24.1 pF | output at 10 mA, extracted whole | 1.2000 V to 1.2003 V | 1.164 V to 1.236 V |
+| tetrel_ldo | 1,376,124 um2 | 35.4 pF | output at 10 mA, extracted whole | 1.2001 V to 1.2003 V | 1.164 V to 1.236 V |
 
 The top cell's area is its bounding box. Magic writes the kit's low-tap-density marker over the
 top cell's interior (its bounding box less 250 um), so the top cell's DRC checks latch-up tap
