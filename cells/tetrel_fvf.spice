@@ -32,7 +32,7 @@ XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt wit
 * through the mirror at light load while m8 carries none of it at 10 mA
 XMrf1 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pass unit, tracks the array
 XMrf2 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMlf SF PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 40 uA limit, 40 pbias units
+XMlf SF PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 40 pbias units; limits the fold to 19 uA at ss_cold, 45 uA at ff_hot
 XMnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold diode, 40 uA at 0.6 V
 XMnm M D VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the fold current out of m
 
