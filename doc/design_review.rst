@@ -523,3 +523,93 @@ were not run. The path is not in the design, so no row covers these cases.
      - medium
      - The path was not kept
      - quiescent, scratch run
+
+Review of the light-load fold
+-----------------------------
+
+The light-load fold and the third rung (failures page, "Shunt margin with the light-load fold and
+the third rung", change 9) were read by one reviewer who had no part in them and worked through in
+scratch runs with tetrel_fvf and tetrel_comp as schematics (with junction areas) and the other
+leaves extracted. Besides the loop bench's break at M5, the reviewer broke the fold's own loop at
+the gate of Mnm with the M5 gate and source held. R1 to R9 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With no load the shunt margin is under 45 deg: ff_hot 41.1 deg at 10 pF, 40.6 deg at 30 pF,
+       42.0 deg at 100 pF, 43.7 deg at 300 pF; tt 42.8 deg at 300 pF (4.8 deg at ff_hot, 300 pF
+       before the fold). The fold carries 7 uA to 11 uA there and PG still lags 41 deg to 48 deg
+     - medium
+     - Not mended. No locked row holds the no-load loop, so own rows pm_shunt_idle and
+       pm_outer_idle now run the loop bench with no load at all ten capacitances. On the extracted
+       leaves 19 of 30 points miss, worst 33.2 deg at ff_hot, 1 uF, where the outer loop also reads
+       43.2 deg, since the third rung brings the shunt crossover down to about 5 kHz
+     - pm_shunt_idle and pm_outer_idle: listed as unmet
+   * - R2
+     - The fold costs 4.6 deg at ff_hot, 10 pF, 0.1 mA (46.1 deg against 50.7 deg before, on the
+       reviewer's mix)
+     - low
+     - Not mended; the extracted leaves read 42.9 deg there
+     - pm_shunt: listed as unmet
+   * - R3
+     - The fold's own loop: gain 3.9 at ff_hot and 1.4 at tt with 0.1 mA, crossing between
+       0.5 MHz and 6 MHz with 96 deg to 156 deg of margin; under 1 at 1 mA and more. With the main
+       loop closed the loop keeps at least 0.79 from -1 everywhere, so the reading at the M5 break
+       holds
+     - none
+     - Nothing to mend
+     - scratch runs
+   * - R4
+     - A break at the M8 gates does not open every loop: M5 draws its current from VOUT, so the
+       return ratio there reads -75 at DC (tt, 1 nF, 1 mA) and gives no margin
+     - low
+     - The M5 break and the Mnm-gate break are used together
+     - loop, scratch runs
+   * - R5
+     - With the fold M carries feedback from PG, so lag_mirror reads a lead of 21 deg to 31 deg
+       and lag_pg 29 deg to 48 deg at 0.1 mA and with no load; the PG budget cannot be read from
+       either figure alone
+     - low
+     - Not mended; the failures page gives both, and their sum is the lag of the gate drive
+     - loop
+   * - R6
+     - The fold's limit is 19 uA at ss_cold, 29 uA at tt and 45 uA at ff_hot, not 40 uA, and
+       reaches 90 % at 1.0 mA to 1.8 mA of load; the loop where it leaves the limit reads 56.7 deg
+       to 67.8 deg, and steps across it show one extremum and no ringing
+     - low
+     - The cell's comment was corrected
+     - scratch runs
+   * - R7
+     - The fold adds 9.3 uA of quiescent current at tt (110.5 uA against 101.2 uA), and Mnm takes
+       5.3 uA of M5's 7.6 uA at ff_hot with no load, leaving M7 1.3 uA; A sits at 0.229 V at
+       ss_cold, 10 mA
+     - low
+     - Within the plan's 125 uA budget; the fold's line is the one taken from "class-AB idle and PG
+       conductance"
+     - quiescent, sink_headroom
+   * - R8
+     - Offsets of 7 mV between Mnd and Mnm and 10 mV between the fold units and the array (rough
+       3 sigma, not the kit's mismatch models) move Mnm's current by -19 % to +23 % and the margin
+       by 1.3 deg at most
+     - low
+     - Nothing to mend
+     - scratch runs
+   * - R9
+     - Start-up, supply rejection and noise: settling 201.4 us at ss_cold, 105 C, peak 1.268 V (over
+       1.26 V before the fold as well), PSRR at 1 kHz 37.59 dB, noise at ff_hot, 100 nF, 1 mA
+       29.76 uVrms (about 1 uV more, from the bias through Mlf)
+     - low
+     - Nothing new from the fold
+     - startup, startup_peak, psrr_1k, noise
+
+The reviewer did not run the extracted layouts, the locked points at 100 nF, 1 uF and 10 mA, the
+points between them, the undershoot row, the full steps bench (only 0.1 us edges at ff_hot), the
+kit's mismatch models, the short or start-up at tt and at ff_hot, 105 C; the signoff run of the
+results table covers the extracted rows.

@@ -871,12 +871,12 @@ of the signoff run at 6c64b69). The first line is the committed design on that m
 The fold is what makes the third rung affordable. Its units run with about 0.6 V on their drains,
 so at light load they carry more of the pass current than the diode replica at its own Vsg, and
 since their current leaves M, PG gains conductance through the mirror (twice their gm, since M8
-copies M7 four times) while M8 does not carry their current. At 10 mA the PBIAS source limits the fold to 40 uA, so M5 supplies
-at most 20 uA more and the fold's own loop is open there. Change 9 was drawn because it misses
+copies M7 four times) while M8 does not carry their current. At 10 mA the PBIAS source limits the fold to 19 uA at ss_cold to 45 uA at
+ff_hot, so M5 supplies at most about 23 uA more, and the fold's own loop is open there. Change 9 was drawn because it misses
 one point more than change 10 but keeps 3.6 mV more of the undershoot and needs no extra diode
 units.
 
-Change 9 on the extracted leaves (``signoff run signoff/tetrel.toml`` at d904419): 8 of the 36
+Change 9 on the extracted leaves (``signoff run signoff/tetrel.toml`` at 3be6026): 8 of the 36
 locked points under 45 deg (16 before), 4 of the 54 between them (20 before), worst 32.7 deg and
 33.8 deg. The undershoot is 46.9 mV at ss_cold (48.1 mV at ff_hot before), pm_outer 64.0 deg at
 ff_hot, 1 uF, 0.1 mA (69.0 deg before, the shunt crossover at 1 uF now lies near 10 kHz), and
@@ -994,5 +994,13 @@ peak fell from 1.392 V to 1.355 V. Scratch runs of the steps bench at tt, 100 pF
 gave 255.8 mV before, 271 mV with the fold alone, 428 mV with the new ladder alone and 698 mV with
 both.
 
-Fix: none yet for the twelve points. The rows pm_shunt and pm_shunt_between stand in the pending
+With no load, which the own rows pm_shunt_idle and pm_outer_idle now run at all ten capacitances,
+the shunt margin is under 45 deg at 19 of 30 points, worst 33.2 deg at ff_hot, 1 uF (ladder 57 deg
+at 5.1 kHz), and the outer margin reads 43.2 deg there. A scratch run of the cells before the fold
+and the third rung (tetrel_fvf and tetrel_comp as schematics) read 4.8 deg to 61.9 deg for the
+shunt loop with no load, worst at ff_hot, 300 pF, where the new cells read 42.8 deg, but 48.6 deg
+and 57.3 deg at ff_hot, 1 uF. The third rung brings the shunt crossover at 1 uF with no load down to
+about 5 kHz, onto the outer loop's, so it costs the outer margin there.
+
+Fix: none yet for the twelve points and the no-load points. The rows pm_shunt and pm_shunt_between stand in the pending
 list with these figures, and the step rows with theirs.

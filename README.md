@@ -117,7 +117,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit d904419 (2026-12-23 12:14 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit 3be6026 (2026-12-23 12:56 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -145,6 +145,8 @@ scripts. The rows from startup_loaded on are the project's own.
 | startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
 | short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
 | pm_shunt_between | 45 deg or more | 33.801 deg | ss_cold cload=30p iload=10m | extracted | missed |
+| pm_shunt_idle | 45 deg or more | 33.154 deg | ff_hot cload=1u iload=0 | extracted | missed |
+| pm_outer_idle | 45 deg or more | 43.226 deg | ff_hot cload=1u iload=0 | extracted | missed |
 | pm_outer_between | 45 deg or more | 87.95 deg | ff_hot cload=30n iload=0.1m | extracted | met |
 | mc_headroom | 0.15 V or more | 0.29581 V | ff_hot iload=0 | extracted | met |
 | sink_headroom | 0.15 V or more | 0.2242 V | ss_cold iload=10m | extracted | met |
