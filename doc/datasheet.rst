@@ -169,7 +169,9 @@ characteristics.
   with 10 pF to 100 pF (Rz1 with node A and the pass-gate pole), at 0.1 mA with 1 uF and at 10 mA
   with 100 nF (the ladder's lowest steps), and at ff_hot with 10 pF to 30 pF and 0.1 mA (the
   pass-gate pole). A smaller Rz1 costs the undershoot (Design failures, "Shunt margin with the
-  light-load fold and the third rung").
+  light-load fold and the third rung"). These margins come from the leaves joined by the top
+  cell's schematic. The assembled top's wiring lowers the shunt margin at 10 pF and 10 mA, where
+  it also fails at ff_hot.
 - Load steps over the full range (step_dip, release_peak, step_settle) miss their limits. From
   no load to 10 mA at ss, -40 C the output falls to nearly zero, and at tt to 0.35 V, before the
   start-up sink brings it back (Design failures, "Output collapse at ss_cold on a step from light load").
