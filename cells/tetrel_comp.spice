@@ -2,10 +2,10 @@
 .subckt tetrel_comp A PG VOUT VSS
 
 * rc ladder, a to vout
-* the gain from vout to a falls from about 35 to 1 in three steps, spread so that no crossover from
-* 1 uF (10 kHz) to 10 pF (60 MHz) meets more than about 50 deg of ladder lag
-XRz1 A X1 VSS sky130_fd_pr__res_high_po w=2.85 l=12.9 $ 1.6 kOhm with its heads; its pole with node a sets the 10 mA, 10 pF margin
-XCc1 X1 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 $ 73 pF, keeps rz1 cc1 near 1.4 MHz
+* the gain from vout to a falls from about 35 to 1 in three steps; the ladder still lags 50 deg to 60 deg
+* at the crossovers with 100 nF to 1 uF and with 10 pF at 10 mA
+XRz1 A X1 VSS sky130_fd_pr__res_high_po w=2.85 l=9.8 $ 1.26 kOhm with its heads, so gm_c rz1 stays near its value with 30 uA; its pole with node a sets the 10 mA, 10 pF margin
+XCc1 X1 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=40 $ 73 pF, rz1 cc1 near 1.7 MHz
 XRz2 X1 X2 VSS sky130_fd_pr__res_high_po w=0.69 l=14.81 $ 7.5 kOhm, mid-band gain for the load step
 XCc2 X2 VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44 $ 80 pF
 XRz3 X2 X3 VSS sky130_fd_pr__res_high_po w=0.69 l=63.4 $ 30 kOhm, third step: its zero near 26 kHz lifts the 100 nF to 1 uF crossovers

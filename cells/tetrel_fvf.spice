@@ -3,7 +3,7 @@
 
 * control transistor, own well on vout
 XMc A VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide for vset near 0.5 V at ss, -40 C, long for gain at a
-XMib A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ i_b 30 uA, 30 units
+XMib A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ i_b near 48 uA, 40 units; its gm_c sets the drive's gain within a load step
 
 * level shift, a to the m5 gate
 * vsd(mc) is vsg(m5) plus about 0.11 V; the shift follows the bias current times a poly resistor, so it
@@ -33,7 +33,7 @@ XRpg VIN PG VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ 70 kOhm, 9 uA at tt wit
 XMrf1 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pass unit, tracks the array
 XMrf2 D PG SF VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMlf SF PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 40 pbias units; limits the fold to 19 uA at ss_cold, 45 uA at ff_hot
-XMnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold diode, 40 uA at 0.6 V
-XMnm M D VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the fold current out of m
+XMnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ fold diode, near 0.6 V at the limit
+XMnm M D VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ all of the fold current out of m
 
 .ends tetrel_fvf

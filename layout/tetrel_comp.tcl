@@ -26,13 +26,13 @@ r metal3 -36246 -9360 36246 105360
 set cp [mim cp 1 3 20146 -19560 -1]
 r metal3 16960 -28920 23186 -9300
 
-# resistors: rz3 (30 kOhm as two bars in series), rz2 (7.5 kOhm), rz1 (1.6 kOhm), ra (71 kOhm as five bars in series)
+# resistors: rz3 (30 kOhm as two bars in series), rz2 (7.5 kOhm), rz1 (1.26 kOhm), ra (71 kOhm as five bars in series)
 set y0 -14600
 device rz3 sky130_fd_pr__res_high_po_0p69 w 0.69 l 31.7 nx 2 guard 1 viagl 100 viagr 100
 place rz3 -35000 $y0
 device rz2 sky130_fd_pr__res_high_po_0p69 w 0.69 l 14.81 guard 1 viagl 100 viagr 100
 place rz2 -33000 $y0
-device rz1 sky130_fd_pr__res_high_po_2p85 w 2.85 l 12.9 guard 1 viagl 100 viagr 100
+device rz1 sky130_fd_pr__res_high_po_2p85 w 2.85 l 9.8 guard 1 viagl 100 viagr 100
 place rz1 -30000 $y0
 device ra sky130_fd_pr__res_high_po_0p69 w 0.69 l 30.032 nx 5 guard 1 viagl 100 viagr 100
 place ra -26000 $y0
@@ -54,7 +54,7 @@ r metal1 [expr {$x + 59}] [expr {$y - 150}] [expr {-26000 + 627}] [expr {$y + 15
 
 # x1: tops of rz2 and rz1, up to the cc1 strap
 set ytop2 [expr {$y0 + 1680}]
-set ytop1 [expr {$y0 + 1490}]
+set ytop1 [expr {$y0 + 1180}]
 stack -33000 $ytop2 1 2
 stack -30000 $ytop1 1 2
 r metal2 -33080 [expr {$ytop1 - 80}] -29920 [expr {$ytop2 + 80}]
@@ -83,7 +83,7 @@ r metal4 -37800 -18780 -37400 [lindex $cc3 2]
 r metal4 -37800 [expr {[lindex $cc3 2] - 200}] [lindex $cc3 0] [expr {[lindex $cc3 2] + 200}]
 
 # a: bottom of rz1 to the first bar of ra
-set ybot1 [expr {$y0 - 1490}]
+set ybot1 [expr {$y0 - 1180}]
 lassign [rahead 0 -1] xa ya
 stack -30000 $ybot1 1 2
 stack $xa $ya 1 2

@@ -26,7 +26,7 @@ set pintop 6600
 
 # mc and its sink
 set mc [fingers mc sky130_fd_pr__pfet_01v8_lvt 10 1 12 0 0 {VOUT A VOUT A VOUT A VOUT A VOUT A VOUT A VOUT} VOUT]
-set mib [fingers mib sky130_fd_pr__nfet_01v8 10 2 6 4300 0 {VSS A VSS A VSS A VSS} VSS]
+set mib [fingers mib sky130_fd_pr__nfet_01v8 10 2 8 4300 0 {VSS A VSS A VSS A VSS A VSS} VSS]
 
 # drive row
 set msh [fingers msh sky130_fd_pr__pfet_01v8 4 2 1 -2500 4600 {VIN A_SHIFT} VIN]
@@ -50,7 +50,7 @@ r metal2 4455 4850 4545 4950
 # fold row
 set fold -3400
 set mlf [fingers mlf sky130_fd_pr__pfet_01v8 16 2 10 -446 $fold [concat [lrepeat 5 VIN SF] VIN] VIN]
-set mnd [fingers mnd sky130_fd_pr__nfet_01v8 8 0.5 6 7200 $fold {VSS D VSS M VSS D VSS} VSS]
+set mnd [fingers mnd sky130_fd_pr__nfet_01v8 8 0.5 8 7360 $fold {VSS D VSS M VSS M VSS D VSS} VSS]
 
 # fold pass units
 # draw their straps here, not with fingers: fingers ties the guard to a strip bar, and no strip is on vin.
