@@ -21,7 +21,7 @@ Block diagram
                         Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                         A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
                         RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
-                        fold: 2 units, 40 uA limit, half their current out of M
+                        fold: 2 units limited by 40 PBIAS units, their current out of M
                         start-up sink on PG (FB against VREF) with E clamp
     bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 
@@ -164,22 +164,25 @@ Every row that the run missed stands in the sign-off's pending list with its rea
 points at which it misses are listed under Points outside the limits in the electrical
 characteristics.
 
-- The shunt loop's phase margin (pm_shunt, pm_shunt_between) is under its limit at some
-  capacitances and load currents, which the phase-margin figure shows: 12 of 90 points, at 10 mA
-  with 10 pF to 100 pF (Rz1 with node A and the pass-gate pole), at 0.1 mA with 1 uF and at 10 mA
-  with 100 nF (the ladder's lowest steps), and at ff_hot with 10 pF to 30 pF and 0.1 mA (the
-  pass-gate pole). A smaller Rz1 costs the undershoot (Design failures, "Shunt margin with the
-  light-load fold and the third rung"). These margins come from the leaves joined by the top
-  cell's schematic. The assembled top's wiring lowers the shunt margin at 10 pF and 10 mA, where
-  it also fails at ff_hot.
+- The shunt loop's phase margin (pm_shunt, pm_shunt_between, pm_shunt_idle) is under its limit
+  at some capacitances and load currents, which the phase-margin figure shows: 20 of 90 points
+  with load and 13 of 30 with no load, at 10 mA with 10 pF to 100 pF (Rz1 with node A and the
+  pass-gate pole), at 30 nF to 1 uF (the ladder's lower steps), at ff_hot with 10 pF to 30 pF and
+  0.1 mA or 1 mA (the pass-gate pole), and with no load also at 300 pF to 10 nF. The larger I_B
+  that holds the undershoot at 105 C and 1.62 V raised the worst margins and moved more points
+  just under 45 deg (Design failures, "Undershoot at 105 C and 1.62 V"). These margins come from
+  the leaves joined by the top cell's schematic. The assembled top's wiring lowers the shunt
+  margin at 10 pF and 10 mA, where it also fails at ff_hot.
 - Load steps over the full range (step_dip, release_peak, step_settle) miss their limits. From
-  no load to 10 mA at ss, -40 C the output falls to nearly zero, and at tt to 0.35 V, before the
+  no load to 10 mA at ss, -40 C the output falls to nearly zero, and at tt to 0.39 V, before the
   start-up sink brings it back (Design failures, "Output collapse at ss_cold on a step from light load").
-- The start-up peak with 100 pF and no load (startup_peak) exceeds its limit at some corners.
+- The start-up peak with 100 pF and no load (startup_peak) exceeds its limit at ff, -40 C.
   The peak of the last kicks moves with every change to the start-up cell (Design failures,
   "Start-up peak on the extracted leaves").
-- The undershoot row is judged at the three sign-off corners only. At the corner crossings the
-  load step misses its limit at ss, 105 C and at tt with high passives (Corner crossings).
+- The undershoot is judged in CI at the three sign-off corners and, by the own row
+  undershoot_hot, at 105 C and 1.62 V at each process corner. The other ends of supply,
+  temperature and passives are run outside CI by the corner crossings, where the load step met
+  its limit at each (Corner crossings).
 - Extraction keeps capacitance only, so no row sees wire resistance. The rows simulate the
   leaves, each extracted alone and joined by the top cell's schematic, and the wiring of the
   assembled top is simulated only in its own configuration's output row.

@@ -613,3 +613,21 @@ The reviewer did not run the extracted layouts, the locked points at 100 nF, 1 u
 points between them, the undershoot row, the full steps bench (only 0.1 us edges at ff_hot), the
 kit's mismatch models, the short or start-up at tt and at ff_hot, 105 C; the signoff run of the
 results table covers the extracted rows.
+
+Undershoot at the supply and temperature ends
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Undershoot 55.7 mV at tt, 105 C, 1.62 V (62.2 mV at ss there), ends no bench reached
+     - high
+     - I_B 48 uA, all of the fold current out of M, Rz1 1.26 kOhm (failures page)
+     - undershoot_hot, 47.9 mV; make crossings

@@ -318,10 +318,9 @@ Undershoot at the corner crossings
 make crossings at commit 64ce24a: 54.3 mV at ss, 105 C, 1.62 V, 50.1 mV at 1.98 V and 50.6 mV at
 tt with high passives, against 46.1 mV at ff_hot in CI.
 
-Cause: not analysed. The high resistor corner raises the ladder resistors and the pass-gate
-resistor together, and the slow transistors at 105 C lower the drive's speed at 0.5 mA.
-
-Fix: none yet, listed as unmet.
+Cause and fix: "Undershoot at 105 C and 1.62 V" below. The high passives lower I_B and with it
+gm_c (37 uA and 0.45 mS at tt, 33 uA and 0.36 mS with high passives, at 0.5 mA on the schematic),
+as the hot end lowers the pass device's gm.
 
 Guard-ring vias at the ring's corners
 -------------------------------------
@@ -1004,3 +1003,110 @@ about 5 kHz, onto the outer loop's, so it costs the outer margin there.
 
 Fix: none yet for the twelve points and the no-load points. The rows pm_shunt and pm_shunt_between stand in the pending
 list with these figures, and the step rows with theirs.
+
+Undershoot at 105 C and 1.62 V
+------------------------------
+
+The load step (0.5 mA to 5 mA in 1 us, 100 pF) on the extracted leaves at commit 32c80c1 dipped
+55.7 mV with typical transistors at 105 C and 1.62 V, 62.2 mV at ss with high passives there and
+49.3 mV at ff with low passives, against 46.9 mV at worst at the three sign-off corners (scratch
+runs of bench/load_step.sp with the step 250 us after the supply ramp; the bench itself gave 55.7 mV
+at tt, 105 C, 1.62 V).
+
+Cause: the dip forms within the first half microsecond of the edge and follows the gain from VOUT
+to the pass current there, not the slew of A: I_B raised by half with a 0.55 kOhm source resistor
+on Mc, so that gm_c stays as it was, left the dip within about 2 mV (attempt 4). At 0.5 mA the pass
+device runs near weak inversion, so its gm falls as the temperature rises. With an ac current into
+VOUT at 0.5 mA (FVF and compensation as schematics) the output impedance at 1 MHz read 89 Ohm at
+tt, 105 C, 1.62 V against 74 Ohm at tt, 27 C, while the gain from VOUT to PG was the same (1.69
+against 1.65). At 1.62 V the pass device has 0.42 V of drop and needs more gate swing for 5 mA:
+PG moves 243 mV at tt, 105 C, 1.62 V against 204 mV at tt, 27 C.
+
+Attempts, scratch runs with devices added to or changed in the extracted netlists of tetrel_fvf
+and tetrel_comp, every other leaf extracted. Dips at tt and at ss, 105 C, 1.62 V; margins of the
+shunt loop over its three grids at tt, ss_cold and ff_hot (locked 36, between 54, no load 30).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 14 30 14
+
+   * - Change
+     - Dip (tt; ss)
+     - Shunt points under 45 deg
+     - Worst
+   * - as committed at 32c80c1
+     - 55.7; 62.2 mV
+     - 8, 4, 19
+     - 32.4 deg
+   * - 1. I_B 1.25 times (Mib 75 um)
+     - 46.5; 50.4 mV
+     - 9, 9, 16
+     - 24.0 deg
+   * - 2. I_B 1.5 times
+     - 40.7; 43.4 mV
+     - 11, 13, 14
+     - 17.0 deg
+   * - 3. as 2, Rz1 1.20 kOhm
+     - 41.5; 45.1 mV
+     - 14, 10, 21
+     - 34.3 deg
+   * - 4. as 2, 0.55 kOhm from VOUT to Mc's source
+     - 57.4; 60.2 mV
+     - not run
+     -
+   * - 5. all of the fold current out of M
+     - 51.9; 58.8 mV
+     - 11, 5, 6
+     - 31.0 deg
+   * - 6. twice the fold current out of M, fold limit halved
+     - 42.5; 47.4 mV
+     - 18, 12, 6
+     - 31.0 deg
+   * - 7. 60 pass units, 55 pF for Cc1, or M5 60 um, each alone
+     - 51.9 to 48.6; 58.0 to 53.8 mV
+     - not run
+     -
+   * - 8. I_B 1.33 times, Rz1 1.31 kOhm
+     - 45.0; 49.3 mV
+     - 13, 7, 21
+     - 34.1 deg
+   * - 9. I_B 1.25 times, fold as 5, Rz1 1.40 kOhm
+     - 44.1; 49.1 mV
+     - 12, 6, 9
+     - 31.2 deg
+   * - 10. I_B 1.33 times, fold as 5, Rz1 1.26 kOhm (drawn)
+     - 42.7; 47.7 mV
+     - 13, 6, 13
+     - 34.7 deg
+   * - 11. as 10, Rz1 1.17 kOhm
+     - 43.2; 48.7 mV
+     - 14, 9, 15
+     - 38.8 deg
+   * - 12. as 10, Rz2 6.55 kOhm
+     - 43.6; 48.6 mV
+     - 14, 7, 11
+     - 34.7 deg
+
+Seven more mixes of the same three changes (I_B 1.25 to 1.37 times, three quarters or all of the
+fold current out of M, Rz1 1.20 kOhm to 1.40 kOhm) fell between these rows: with I_B 1.25 times,
+attempt 10 misses one locked point fewer (12, 5, 13) but dips 50.4 mV at ss. Cp a third larger left the
+dip as it was; on the schematic cells the fold's limit halved lowered it by 1.8 mV at most, and
+quartered raised it by up to 3.6 mV.
+
+Each change that lowers the dip raises the loop gain somewhere on the grid. More I_B raises gm_c,
+and with it the 10 mA crossovers at 10 pF to 100 pF (attempts 1 and 2) and the light-load
+crossovers at 30 pF to 1 nF, where PG lags; the smaller Rz1 holds gm_c Rz1, the gain at 40 MHz to
+60 MHz. More fold current out of M raises PG's conductance with no load, which lifts those points,
+but once the fold limits, near 1 mA of load, its whole current adds to M5's bias, and so to the
+gain at 1 mA and during a step.
+
+Fix: attempt 10, drawn. Mib has eight fingers (80 um, I_B 48 uA at tt, 40 uA at ss_cold, 63 uA
+at ff_hot, 37 uA at tt before), Mnm matches Mnd (32 um), and Rz1 is 1.26 kOhm. ``signoff run
+signoff/tetrel.toml`` at commit b0ce9bb on the extracted leaves: undershoot 30.7 mV to 33.6 mV,
+undershoot_hot 37.4 mV to 47.9 mV (ss at 105 C and 1.62 V the worst), quiescent current
+127.4 uA (109.0 uA before), noise 32.1 uVrms (30.2 uVrms), pm_outer_idle 47.6 deg (43.2 deg). The
+shunt loop's worst margins rose to 34.3 deg (locked), 35.1 deg (between) and 35.2 deg (no load),
+but more locked points miss: 14 of 36 against 8, seven of them within 1 deg of 45 deg, at 100 nF
+and 1 uF, where the higher gm_c moves the crossover onto more of the ladder's lag, and at ff_hot,
+10 pF, 1 mA. Between the grids 6 of 54 miss (4 before) and with no load 13 of
+30 (19 before).

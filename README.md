@@ -16,7 +16,7 @@ transistor level on the kit's devices.
                      Mc: S=VOUT G=VSET D=A, I_B: A to VSS PG ---------------+ gate
                      A + 0.11 V shift -> M5: S=VOUT -> M7 =4=> M8 from PG   |
                      RC ladder: A to VOUT, Cp: PG to VOUT, 70k: PG to VIN   VOUT -- load
-                     fold: 2 units, 40 uA limit, half their current out of M
+                     fold: 2 units limited by 40 PBIAS units, their current out of M
                      start-up sink on PG (FB against VREF) with E clamp
  bias: beta multiplier with start-up, filtered NBIAS and PBIAS
 ```
@@ -60,7 +60,7 @@ sinks are common centroid, and C_SET lies at its west end. The divider's units a
 between two dummies, the beta multiplier's unit sits in the middle of its four ratio devices
 between dummies, and the compensation's ladder and Miller capacitors share one VOUT bottom-plate
 sheet, with the third rung's 200 pF above the other two. The light-load fold's two pass units sit
-side by side in the FVF cell, and its 2:1 mirror is one row of six equal fingers with the diode's
+side by side in the FVF cell, and its 1:1 mirror is one row of eight equal fingers with the diode's
 four outside. The top cell places the eight leaves around one channel, in which every net has a metal5
 line and metal4 verticals drop onto each leaf pin, with C_SET and the ladder more than 300 um
 west of the pass array.
@@ -71,7 +71,7 @@ Each own configuration runs DRC (KLayout's deck and Magic's full rules), LVS, ex
 row on the block alone at tt, ss_cold and ff_hot. From `make blocks` at commit ee0186f, extracted
 layout, except tetrel_start, whose compact layout was run with `signoff run
 signoff/tetrel_start.toml` at commit a695f42, and tetrel_comp, tetrel_fvf and tetrel_ldo, run with
-`signoff run` on their own configurations with the cells and layout scripts of commit d904419. Wiring is the sum of the extracted capacitors:
+`signoff run` on their own configurations at commit b0ce9bb. Wiring is the sum of the extracted capacitors:
 
 | Cell | Area | Wiring | Row | Worst | Limit |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ signoff/tetrel_start.toml` at commit a695f42, and tetrel_comp, tetrel_fvf and te
 | tetrel_div | 855 um2 | 7 fF | ratio error, 30 mismatch samples | 0.36 % | within 0.5 % |
 | tetrel_comp | 255,184 um2 | 19.4 pF | ladder capacitance at 1 kHz | 328 pF to 411 pF | 280 pF to 430 pF |
 | tetrel_gbuf | 431 um2 | 19 fF | shift from E to VSET at 10 uA | 0.054 V to 0.223 V | 0.02 V to 0.25 V |
-| tetrel_fvf | 7,645 um2 | 636 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
+| tetrel_fvf | 7,645 um2 | 652 fF | level shift, A to the M5 gate | 0.103 V to 0.123 V | 0.05 V to 0.2 V |
 | tetrel_bias | 8,575 um2 | 574 fF | unit NBIAS current after a supply ramp | 0.686 uA (ss_cold) | 0.55 uA to 1.8 uA |
 | tetrel_start | 17,618 um2 | 567 fF | sink into PG, FB 0.2 V under VREF; off at VREF | 0.652 mA; 9.7 nA | 0.45 mA or more; 20 nA or less |
 | tetrel_ea | 193,592 um2 | 13.3 pF | lowest dc gain over the E window | 68.8 dB (ff_hot) | 60 dB or more |
@@ -117,7 +117,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit 3be6026 (2026-12-23 12:56 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit b0ce9bb (2026-12-24 00:57 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -126,34 +126,35 @@ scripts. The rows from startup_loaded on are the project's own.
 |---|---|---|---|---|---|
 | function_tt | 1.164 V to 1.236 V | 1.2002 V | tt iload=0 | extracted | met |
 | function | 1.164 V to 1.236 V | 1.2003 V | ss_cold iload=0 vdd=1.98 | extracted | met |
-| noise | 40 uVrms or less | 30.234 uVrms | ff_hot cload=100n iload=1m | extracted | met |
-| pm_outer | 45 deg or more | 64.003 deg | ff_hot cload=1u iload=0.1m | extracted | met |
-| pm_shunt | 45 deg or more | 32.696 deg | ss_cold cload=10p iload=10m | extracted | missed |
-| undershoot | 50 mV or less | 46.888 mV | ss_cold | extracted | met |
-| psrr_1k | 36 dB or more | 37.58 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
-| output_error | 3 % or less | 0.021564 % | ff_hot iload=0 | extracted | met |
-| output_error_mismatch | 3 % or less | 0.45043 % | tt iload=0 sample 17 | extracted | met |
-| quiescent | 150 uA or less | 109.02 uA | tt | extracted | met |
-| startup | 300 us or less | 199.23 us | ss_cold temp=105 | extracted | met |
+| noise | 40 uVrms or less | 32.138 uVrms | ff_hot cload=100n iload=1m | extracted | met |
+| pm_outer | 45 deg or more | 66.305 deg | ff_hot cload=1u iload=0.1m | extracted | met |
+| pm_shunt | 45 deg or more | 34.288 deg | ss_cold cload=10p iload=10m | extracted | missed |
+| undershoot | 50 mV or less | 33.571 mV | tt | extracted | met |
+| psrr_1k | 36 dB or more | 37.682 dB | ss_cold cload=1u iload=10m vdd=1.62 | extracted | met |
+| output_error | 3 % or less | 0.022222 % | ff_hot iload=0 | extracted | met |
+| output_error_mismatch | 3 % or less | 0.5746 % | tt iload=0 sample 17 | extracted | met |
+| quiescent | 150 uA or less | 127.38 uA | tt | extracted | met |
+| startup | 300 us or less | 200.71 us | ss_cold temp=-40 | extracted | met |
 | model_undershoot | 20 % or less | not measured |  |  | not measured |
-| noise_stretch | 20 uVrms or less | 30.234 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
-| psrr_100k | 30 dB or more | 21.593 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
-| startup_loaded | 300 us or less | 164.37 us | ss_cold temp=-40 | extracted | met |
-| short_recovery | 300 us or less | 151.74 us | ss_cold temp=-40 | extracted | met |
-| startup_peak_1u | 1.26 V or less | 1.2008 V | ff_hot cload=1u vdd=1.98 | extracted | met |
-| startup_peak | 1.26 V or less | 1.2659 V | ff_hot temp=-40 | extracted | missed |
+| noise_stretch | 20 uVrms or less | 32.138 uVrms | ff_hot cload=100n iload=1m | extracted | missed (stretch) |
+| psrr_100k | 30 dB or more | 22.403 dB | ff_hot cload=100n iload=10m vdd=1.62 | extracted | missed (stretch) |
+| startup_loaded | 300 us or less | 144.52 us | ss_cold temp=-40 | extracted | met |
+| short_recovery | 300 us or less | 131.73 us | ss_cold temp=-40 | extracted | met |
+| startup_peak_1u | 1.26 V or less | 1.2005 V | ff_hot cload=1u vdd=1.98 | extracted | met |
+| startup_peak | 1.26 V or less | 1.2603 V | ff_hot temp=-40 | extracted | missed |
 | startup_load_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
 | short_recovery_peak | 1.26 V or less | 1.2003 V | ff_hot temp=-40 | extracted | met |
-| pm_shunt_between | 45 deg or more | 33.801 deg | ss_cold cload=30p iload=10m | extracted | missed |
-| pm_shunt_idle | 45 deg or more | 33.154 deg | ff_hot cload=1u iload=0 | extracted | missed |
-| pm_outer_idle | 45 deg or more | 43.226 deg | ff_hot cload=1u iload=0 | extracted | missed |
-| pm_outer_between | 45 deg or more | 87.95 deg | ff_hot cload=30n iload=0.1m | extracted | met |
-| mc_headroom | 0.15 V or more | 0.29581 V | ff_hot iload=0 | extracted | met |
-| sink_headroom | 0.15 V or more | 0.2242 V | ss_cold iload=10m | extracted | met |
-| startup_sink_off | 53 uV or less | 0.030059 uV | tt iload=0 sample 7 | extracted | met |
-| step_dip | 120 mV or less | 1191.1 mV | ss_cold cload=10p | extracted | missed |
-| release_peak | 1.26 V or less | 1.355 V | ff_hot cload=10p | extracted | missed |
-| step_settle | 20 us or less | 117.57 us | ss_cold cload=10p | extracted | missed |
+| pm_shunt_between | 45 deg or more | 35.051 deg | ss_cold cload=30p iload=10m | extracted | missed |
+| pm_shunt_idle | 45 deg or more | 35.21 deg | ff_hot cload=1u iload=0 | extracted | missed |
+| pm_outer_idle | 45 deg or more | 47.559 deg | ff_hot cload=1u iload=0 | extracted | met |
+| pm_outer_between | 45 deg or more | 88.139 deg | ff_hot cload=30n iload=0.1m | extracted | met |
+| undershoot_hot | 50 mV or less | 47.938 mV | ss_cold temp=105 vdd=1.62 | extracted | met |
+| mc_headroom | 0.15 V or more | 0.3478 V | ff_hot iload=0 | extracted | met |
+| sink_headroom | 0.15 V or more | 0.21731 V | ss_cold iload=10m | extracted | met |
+| startup_sink_off | 53 uV or less | 0.033116 uV | tt iload=0 sample 27 | extracted | met |
+| step_dip | 120 mV or less | 1195.8 mV | ss_cold cload=10p | extracted | missed |
+| release_peak | 1.26 V or less | 1.3338 V | ff_hot cload=10p | extracted | missed |
+| step_settle | 20 us or less | 109.15 us | ss_cold cload=10p | extracted | missed |
 | model_mirror | 3.7 to 4.3 | not measured |  |  | not measured |
 | model_pm_outer | 10 deg or less | not measured |  |  | not measured |
 | model_pm_shunt | 10 deg or less | not measured |  |  | not measured |
@@ -163,8 +164,8 @@ scripts. The rows from startup_loaded on are the project's own.
 The corner crossings that CI leaves out are in doc/crossings.rst, from `make crossings` at the
 same commit on the extracted leaves (its dc and load_step benches read signoff/tetrel.leaves.toml);
 the error amplifier's and the bias's block testbenches there simulate the schematic blocks.
-The load step misses 50 mV at ss, 105 C and at tt with high passives there (58.1 mV at most),
-as listed in `signoff/pending`.
+The load step meets its limit at every crossing, 47.9 mV at worst at ss, 105 C, 1.62 V, the case
+that the own row undershoot_hot also holds.
 
 ## Running
 
@@ -190,7 +191,7 @@ block testbench from bench/blocks. `.ci/run` installs what it uses and runs
 `make doc/layout.png` renders the assembled layout with KLayout's Python module (`$PYTHON_EXE`).
 
 `make crossings` runs the corner crossings that CI leaves out and rewrites doc/crossings.rst
-(about six minutes, and a non-zero exit when a run fails or misses a limit).
+(about 50 minutes, and a non-zero exit when a run fails or misses a limit).
 
 `make stability-map` runs bench/map.toml (about 15 minutes on 8 cores) and writes the map's
 table and picture with model/map.py, failures included. Its last lines give the worst margin of
