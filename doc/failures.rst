@@ -1110,3 +1110,88 @@ but more locked points miss: 14 of 36 against 8, seven of them within 1 deg of 4
 and 1 uF, where the higher gm_c moves the crossover onto more of the ladder's lag, and at ff_hot,
 10 pF, 1 mA. Between the grids 6 of 54 miss (4 before) and with no load 13 of
 30 (19 before).
+
+Stage lags at the worst points of that run, as the loop bench prints them (degrees at the shunt
+crossover; the level shift adds under 1 deg at these points):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 10 10 10 10
+
+   * - Point
+     - Margin
+     - Crossover
+     - Output
+     - Ladder
+     - PG
+     - Mirror
+   * - ss_cold, 10 pF, 10 mA
+     - 34.3 deg
+     - 59 MHz
+     - 48.8
+     - 53.6
+     - 40.1
+     - 3.4
+   * - ss_cold, 30 pF, 10 mA
+     - 35.1 deg
+     - 53 MHz
+     - 63.1
+     - 49.3
+     - 29.5
+     - 3.3
+   * - ff_hot, 1 uF, no load
+     - 35.2 deg
+     - 6.0 kHz
+     - 89.2
+     - 55.0
+     - 0.3
+     - -0.3
+   * - tt, 1 uF, no load
+     - 36.4 deg
+     - 6.3 kHz
+     - 89.4
+     - 53.7
+     - 0.2
+     - -0.1
+   * - ff_hot, 1 uF, 0.1 mA
+     - 40.0 deg
+     - 10 kHz
+     - 89.4
+     - 49.5
+     - 0.4
+     - -0.1
+   * - tt, 10 pF, 10 mA
+     - 40.5 deg
+     - 51 MHz
+     - 43.1
+     - 49.2
+     - 43.7
+     - 3.9
+   * - ff_hot, 100 nF, 10 mA
+     - 41.4 deg
+     - 322 kHz
+     - 87.7
+     - 50.6
+     - 0.3
+     - 0.2
+   * - ff_hot, 10 pF, no load
+     - 42.8 deg
+     - 6.0 MHz
+     - 79.2
+     - 24.4
+     - 41.7
+     - -7.7
+   * - ff_hot, 10 pF, 0.1 mA
+     - 43.5 deg
+     - 9.4 MHz
+     - 74.1
+     - 22.1
+     - 40.2
+     - 0.6
+   * - ff_hot, 10 pF, 1 mA
+     - 44.7 deg
+     - 22 MHz
+     - 56.0
+     - 28.3
+     - 43.4
+     - 8.4
