@@ -117,7 +117,7 @@ no row sees wire resistance. Rows not met stand in `signoff/pending` with their 
 
 <!-- results table: make datasheet -->
 
-From the signoff run at commit b0ce9bb (2026-12-24 00:57 UTC) at tt (1.8 V, 27 C), ss_cold
+From the signoff run at commit b78cef4 (2026-12-24 02:46 UTC) at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). Every file that the run
 lists as read is the committed one, and the leaves' layout was built from the committed layout
 scripts. The rows from startup_loaded on are the project's own.
@@ -161,8 +161,9 @@ scripts. The rows from startup_loaded on are the project's own.
 
 <!-- end of results table -->
 
-The corner crossings that CI leaves out are in doc/crossings.rst, from `make crossings` at the
-same commit on the extracted leaves (its dc and load_step benches read signoff/tetrel.leaves.toml);
+The corner crossings that CI leaves out are in doc/crossings.rst, from `make crossings` at commit
+b0ce9bb, whose cells differ from those of the results table in comments only, on the extracted
+leaves (its dc and load_step benches read signoff/tetrel.leaves.toml);
 the error amplifier's and the bias's block testbenches there simulate the schematic blocks.
 The load step meets its limit at every crossing, 47.9 mV at worst at ss, 105 C, 1.62 V, the case
 that the own row undershoot_hot also holds.
